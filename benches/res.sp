@@ -1,0 +1,60 @@
+UMAREL resonator 1 alone, impulse response for its y(n-1) and y(n-2) coefficients
+.include ../cells/sc_parts.spice
+.include ../cells/capacitors.spice
+.include ../cells/resonator1.spice
+
+* clk rises at tclk0 + k T (phi2 while high); rst falls after edge 4; the
+* impulse is one phi1 of input, sampled at edge 8, then the resonator rings freely
+.param fs=1.82e6 T={1/fs} tclk0=20n
+.param trst={tclk0+4*T+20n} timp={tclk0+7*T+T/2+10n} step={0.25*vref}
+.param tstop={tclk0+48*T}
+
+Vdd vdd 0 {vdd}
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 5
+Vcmi vcmi_s 0 0.45
+Rcmi vcmi_s vcmi 5
+
+* the DAC lines rest at VCM, so the DAC taps carry no charge
+Rd1p dac1p vcm 5
+Rd1n dac1n vcm 5
+Rd2p dac2p vcm 5
+Rd2n dac2n vcm 5
+
+* input impulse of 0.5 vref differential, through 1 kohm a side
+Vinp inp_s 0 pwl(0 {vdd/2} {timp} {vdd/2} {timp+2n} {vdd/2+step} {timp+T/2} {vdd/2+step} {timp+T/2+2n} {vdd/2})
+Rinp inp_s inp 1k
+Vinn inn_s 0 pwl(0 {vdd/2} {timp} {vdd/2} {timp+2n} {vdd/2-step} {timp+T/2} {vdd/2-step} {timp+T/2+2n} {vdd/2})
+Rinn inn_s inn 1k
+
+* clock, power-down and reset with real edges
+Vclk clk_s 0 pulse(0 {vdd} {tclk0} 1n 1n {T/2-1n} {T})
+Rclk clk_s clk 50
+Vpd pd_s 0 0
+Rpd pd_s pd 50
+Vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
+Rrst rst_s rst 50
+
+XBIAS vdd 0 pd ib1 ib2 bias
+XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb strobe clockgen
+XRES vdd 0 inp inn dac1p dac1n dac2p dac2n outp outn ib1 vcm vcmi
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb rst pd resonator1
+
+* loads: resonator 2's tap from resonator 1, its summing node held at VCMI,
+* a PMOS diode like an OTA's on the second bias output, and the comparator's clock
+XLP outp lp_b lp_t vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
+XLPC lp_t lp_b umarel_r2_r1
+XLN outn ln_b ln_t vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
+XLNC ln_t ln_b umarel_r2_r1
+XMLOAD ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Cstrobe strobe 0 20f
+
+.tran 1n {tstop}
+.save v(clk) v(outp) v(outn)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata res.txt v(clk) v(outp) v(outn)
+.endc
+.end

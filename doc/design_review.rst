@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below was
+worked by hand or with a behavioural loop, and the plan was fixed before the
+first cut. The last column says where each finding is covered now and what
+that run showed. A row is closed only when the named run has been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - D1
+     - high
+     - With the input into resonator 1 alone, the tone sits in resonator 1's
+       state, and an even/odd bank difference of 1e-3 mirrors it into the band
+       (about 61 dB SNR).
+     - A one-cycle input tap into resonator 2, equal to its DAC tap, cancels the
+       signal at resonator 2's input, so resonator 1 carries only shaped noise.
+     - ``tests/test_coefficients.py`` forces the bank difference in the ideal
+       loop. Status: see below.
+   * - D2
+     - high
+     - OTA1's transfer-phase load is 2.2 to 2.8 pF and 60 degrees of margin
+       needs 9 time constants to 0.05 %, so a 0.28 mS OTA settles in 290 to
+       340 ns against 240 ns.
+     - gm at least 0.45 mS into the real load at ss_cold, up to 180 uA an OTA.
+     - ``ota_step`` at ss_cold (row ota_settling).
+   * - D3
+     - high
+     - At ss_cold VDD/2 is 0.81 V with thresholds near 0.7 V, so an NMOS input
+       pair has no tail headroom and standard transmission gates have a dead
+       band at VCM.
+     - VCMI = 0.45 V on summing nodes and top plates, PMOS-input folded cascode,
+       NMOS switches on VCMI nodes, lvt transmission gates at signal level.
+     - ``ota_ac`` and ``ota_step`` at ss_cold, with the switch R_on printed by
+       ``ota_step``.
+   * - D4
+     - medium
+     - Because fs = 4 f0, the input's third harmonic aliases into the band. A
+       slow input switch at ss_cold gives about -67 dBc there.
+     - Input sampling branch with HD3 below -80 dBc at -6 dBFS at ss_cold.
+     - Input-branch distortion run at ss_cold, outside CI.
+   * - D5
+     - medium
+     - The noise budget left out the C2 tap bank and OTA1's noise gain, so the
+       total is 58 uV (71.2 dB at ff_hot) and the 72 dB stretch does not close.
+     - Budget corrected; the stretch needs larger capacitors and OTA current,
+       decided once the first cut is measured.
+     - Model rows snr and snr_stretch, with the OTA noise from ``.noise``. The
+       model is not built yet.
+   * - D6
+     - medium
+     - Non-overlap from gate delays spreads 2.5 to 2.8 times over corners, so a
+       10 ns gap at ff_hot becomes about 28 ns at ss_cold.
+     - Gap at least 3 ns at ff_hot and at most 15 ns at ss_cold; phi2 at least
+       245 ns at ss_cold.
+     - ``mod`` prints gap12_ns, gap21_ns and phi2_ns at every corner;
+       ``clockgen_tb`` prints them for the block alone.
+   * - D7
+     - medium
+     - 2 + 4 + 12 cycles is 9.9 us, and a CMFB refreshed from a railed output
+       at 2/3 a cycle leaves about 30 mV at VALID.
+     - rst presets the CMFB capacitors and holds the outputs at VCM; VALID 13
+       cycles after pd_in falls.
+     - ``wake`` at every corner (rows wake_time, wake_cmfb, wake_bias,
+       wake_stretch).
+   * - D8
+     - medium
+     - The core's DC point is singular, so a window from t = 0 holds a
+       start-up that shifts the fitted tone by -0.4 to -1.7 dB.
+     - ``mod`` brings the core up through the sequencer, rst and the CMFB
+       preset, and fits the 256 cycles after VALID.
+     - ``mod`` (rows bitstream_typ, bitstream).
+   * - D9
+     - medium
+     - A strobe at the rise of phi1 meets the charge sharing of C2 onto
+       resonator 2's output, so the comparator offset acts ten times larger.
+     - Strobe at the fall of phi2.
+     - Swing rows at every corner; ``clockgen_tb`` prints strobe_delay_ns.
+   * - D10
+     - medium
+     - Phase margin measured in phi2 alone; in hold the feedback factor is about
+       0.95 with C2 as load, leaving 47 to 53 degrees.
+     - ``ota_ac`` measures both configurations and prints the worse as pm_deg.
+     - ``ota_ac`` at every corner (row ota_phase_margin).
+   * - D11
+     - medium
+     - The settling residual follows y(n-1) and so moves the notch by about
+       r fs / 4 pi.
+     - Notch budget carries the residual; the model carries it.
+     - ``tests/test_loop.py`` moves the fitted notch by a forced residual; the
+       ``res`` bench fits the y(n-1) coefficient of the transistor resonator.
+   * - D12
+     - medium
+     - A 256-cycle whole-core run is about 600 devices and 140,000 steps, 10 to
+       35 minutes a corner on one thread.
+     - Budget of 10 minutes a corner for ``mod``; run times recorded.
+     - CPU time of ``mod`` at tt, recorded in the README.
+   * - D13
+     - high
+     - A fixed coupling of x CI from an OTA output to its own summing node
+       (wiring, off switches) carries y(n-1) into the next transfer and moves
+       the notch by x fs / 4 pi, 1.45 kHz for 23 fF. The notch row sees only
+       bank values and the residual, so it would miss it.
+     - The net fixed coupling is budgeted at 5 fF or less. The ``res`` bench
+       fits the y(n-1) and y(n-2) coefficients of the transistor resonator
+       from an impulse response, and the project's own row res_notch holds
+       the resulting notch shift; the model takes both coefficients.
+     - ``res`` at every corner (own row res_notch).

@@ -1,0 +1,1 @@
+"""Coefficients, behavioural loop and bitstream measurements of the UMAREL modulator."""
