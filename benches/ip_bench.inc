@@ -18,9 +18,11 @@ Vinn inn_s 0 sin({vdd/2} {-amp} {ftone} 0)
 Rinn inn_s inn 1k
 
 * clock and power-down request with real edges
+* pd_in is raised at 2 ns, as a host does at power-on. The co-simulated sequencer
+* only sees an edge, so a level that is already high at t = 0 would leave it unset.
 Vclk clk_s 0 pulse(0 {clock*vdd} {tclk0} 1n 1n {T/2-1n} {T})
 Rclk clk_s clk 50
-Vpd pd_s 0 pwl(0 {vdd} {tpdin} {vdd} {tpdin+2n} 0)
+Vpd pd_s 0 pwl(0 0 2n 0 4n {vdd} {tpdin} {vdd} {tpdin+2n} 0)
 Rpd pd_s pd_in 50
 
 XIP vdd 0 inp inn vrefp vrefn vcm vcmi clk pd_in valid dout umarel

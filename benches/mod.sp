@@ -1,17 +1,22 @@
 UMAREL modulator, whole IP converting a -6 dBFS tone at fs/4 + 1 kHz through 1 kohm
 .include ../cells/umarel.spice
 
-* timing: clk rises at tclk0 + k T; pd_in falls before the first edge, and the
-* sequencer raises valid 13 edges later; the window is the 256 cycles after that
+* timing: clk rises at tclk0 + k T; pd_in falls after edge 0, so edge 1 is the
+* first to see it low and the sequencer raises valid at edge 14; the window is
+* the 256 cycles after that
 .param fs=1.82e6 T={1/fs} tclk0=20n tpdin=50n
 .param ftone={16421/65536*fs} amp={0.25*vref}
-.param tvalid={tclk0+13*T} ncycles=256
+.param tvalid={tclk0+14*T} ncycles=256
 .param tstop={tvalid+(ncycles+2)*T}
 
 .param clock=1
 .include ip_bench.inc
 
-.tran 1n {tstop}
+* The co-simulated sequencer's bridges make ngspice cut trtol to 1, which triples
+* the time points. 3 keeps every comparator decision right; 7 let one go wrong at
+* -58 mV in a 54-cycle run.
+.options xtrtol=3
+.tran 10n {tstop}
 .save v(dout) v(valid) v(clk) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n)
 .save v(xip.xcore.p1) v(xip.xcore.p2) i(vdd)
 

@@ -9,16 +9,16 @@ vcmi vcmi 0 {vcmi}
 vpd pd 0 0
 
 * switches as the resonator builds them, held on
-.subckt tg a b vdd wn=16 wp=16
+.subckt tg a b vdd wn=20 wp=20
 XN a vdd b 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP a 0 b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tg
-.subckt ns a b vdd w=10
+.subckt ns a b vdd w=12
 XN a vdd b 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends ns
 
 * capacitor of len/6 units, bottom plate through a gate to a, top plate through an NMOS to b
-.subckt swcap a b vdd len=6 wn=16 wp=16 wv=10
+.subckt swcap a b vdd len=6 wn=20 wp=20 wv=12
 XS1 a cb vdd tg wn={wn} wp={wp}
 XS2 ct b vdd ns w={wv}
 XC ct cb sky130_fd_pr__cap_mim_m3_1 w=6 l={len}
@@ -27,7 +27,7 @@ Cb cb 0 {1.3e-15*len/6}
 
 * Loads of one side in the transfer phase: CI from out to the opposite summing node,
 * C2 tap, input and DAC feed-ins from VCM into the summing node.
-.subckt load2 out sum vcm vcmi vdd wn=16 wp=16 wv=10
+.subckt load2 out sum vcm vcmi vdd wn=20 wp=20 wv=12
 XCI out sum vdd swcap len=180 wn={wn} wp={wp} wv={wv}
 XC2 vcm sum vdd swcap len=360 wn={wn} wp={wp} wv={wv}
 XCF vcm sum vdd swcap len=91 wn={wn} wp={wp} wv={wv}
@@ -38,7 +38,7 @@ Csum sum 0 0.2p
 
 * Loads of one side in the hold phase: CI, the C2 tap of this resonator and the
 * feed-in of resonator 2 sampling out onto VCMI
-.subckt load1 out sum vcm vcmi vdd wn=16 wp=16 wv=10
+.subckt load1 out sum vcm vcmi vdd wn=20 wp=20 wv=12
 XCI out sum vdd swcap len=180 wn={wn} wp={wp} wv={wv}
 XC2 out vcmi vdd swcap len=360 wn={wn} wp={wp} wv={wv}
 XCN out vcmi vdd swcap len=62 wn={wn} wp={wp} wv={wv}
@@ -152,13 +152,15 @@ emip mip 0 vol='v(vcmi)+v(mac)/2'
 emin min 0 vol='v(vcmi)-v(mac)/2'
 
 .control
-save all
+save v(xd2v.xp) v(xd2v.xn) v(xd2v.yp) v(xd2v.yn) v(xd1v.xp) v(xd1v.xn) v(xd1v.yp) v(xd1v.yn) v(xc2v.xp) v(xc2v.xn) v(xc2v.yp) v(xc2v.yn) v(xc1v.xp) v(xc1v.xn) v(xc1v.yp) v(xc1v.yn)
+save v.xd2i.vxp#branch v.xd2i.vxn#branch v.xd2i.vyp#branch v.xd2i.vyn#branch v.xd1i.vxp#branch v.xd1i.vxn#branch v.xd1i.vyp#branch v.xd1i.vyn#branch v.xc2i.vxp#branch v.xc2i.vxn#branch v.xc2i.vyp#branch v.xc2i.vyn#branch v.xc1i.vxp#branch v.xc1i.vxn#branch v.xc1i.vyp#branch v.xc1i.vyn#branch
+save v(gop) v(gon) v(wop) v(won) vmop#branch vmon#branch v(vdd) v(xga.tail)
 op
 let headroom = v(vdd) - v(xga.tail)
 echo "tail_headroom_v = $&headroom"
 ac dec 40 10 1g
 
-* loop gain from the two injections: T = (Tv Ti - 1) / (Tv + Ti + 2)
+* loop gains from the two injections, T = (Tv Ti - 1) / (Tv + Ti + 2)
 let d2tv = -(v(xd2v.xp)-v(xd2v.xn))/(v(xd2v.yp)-v(xd2v.yn))
 let d2ti = (i(v.xd2i.vxp)-i(v.xd2i.vxn))/(i(v.xd2i.vyp)-i(v.xd2i.vyn))
 let t2 = (d2tv*d2ti-1)/(d2tv+d2ti+2)
@@ -174,6 +176,7 @@ let tc1 = (c1tv*c1ti-1)/(c1tv+c1ti+2)
 let gain = v(gop)-v(gon)
 let gmv = (i(vmop)-i(vmon))
 
+* crossovers and margins
 let ph2 = cph(t2)
 let ph1 = cph(t1)
 let phc2 = cph(tc2)
@@ -194,6 +197,7 @@ meas ac gre find greal at=10
 let wgain = v(wop)-v(won)
 meas ac gw find vdb(wgain) at=10
 
+* figures
 let pm2 = 180 + p2*180/pi
 let pm1 = 180 + p1*180/pi
 let pmc2 = 180 + pc2*180/pi
@@ -224,6 +228,7 @@ echo "fu_cm_phi1_mhz = $&fc1m"
 echo "fu_cm_phi2_mhz = $&fc2m"
 
 * input-referred noise at f0, open loop with the transfer load
+save inoise_spectrum onoise_spectrum
 noise v(gop,gon) vgac lin 1 455k 455k
 let nd = inoise_spectrum * 1e9
 let nb = inoise_spectrum * sqrt(10k) * 1e6

@@ -1,7 +1,7 @@
 UMAREL OTA full-swing transfer step with resonator 1 loads and real switches
 
 .param vcmi=0.45 tedge=1n rclk=200
-.param wtn=16 wtp=16 wns=10
+.param wtn=20 wtp=20 wns=12
 .param trst=1u tper=1.5u tw1=0.489u tw2=0.999u ncyc=4
 .param tlast={trst+ncyc*tper}
 
@@ -15,18 +15,18 @@ vlo vlo 0 {vdd/2-0.25}
 vhi vhi 0 {vdd/2+0.25}
 
 * switches as the resonator builds them
-.subckt tg a b on onb vdd wn=16 wp=16
+.subckt tg a b on onb vdd wn=20 wp=20
 XN a on b 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tg
-.subckt ns a b on w=10
+.subckt ns a b on w=12
 XN a on b 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends ns
 
 * One side of resonator 1 around the OTA: CI from out to the opposite summing node,
 * the C2 tap that makes the step, input and DAC feed-ins that sample VCM, and the
 * C2 tap and resonator 2 feed-in that load out in phi1. Capacitors in 6 x 6 um units.
-.subckt side out sum vcm vcmi vinit vsig vdd rst rstb sel selb s sb d db t tb u ub wn=16 wp=16 wv=10
+.subckt side out sum vcm vcmi vinit vsig vdd rst rstb sel selb s sb d db t tb u ub wn=20 wp=20 wv=12
 XS1 out cb sel selb vdd tg wn={wn} wp={wp}
 XS2 ct sum sel ns w={wv}
 XS3 cb vinit rst rstb vdd tg wn=4 wp=8
@@ -112,11 +112,15 @@ irt rta 0 1u
 XRN vcmi rna vdd ns w={wns}
 irn rna 0 1u
 
+* C2 at the corner, 60 units driven at 0.1 V/us
+vc2t c2t 0 pwl(0 0 10u 1)
+XC2T c2t 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=360
+
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 .tran 0.1n {tlast+tw1+11n+1u} 0 1n
 
 .control
-save v(outp) v(outn) i(vdda) v(vcm) v(rta) v(vcmi) v(rna) v(ts) v(us)
+save v(outp) v(outn) i(vdda) v(vcm) v(rta) v(vcmi) v(rna) v(ts) v(us) i(vc2t)
 run
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2 - v(vcm)
@@ -136,6 +140,10 @@ meas tran vcm0 avg v(vcm) from=$&w1 to=$&t1e
 meas tran vrta avg v(rta) from=$&w1 to=$&t1e
 meas tran vcmi0 avg v(vcmi) from=$&w1 to=$&t1e
 meas tran vrna avg v(rna) from=$&w1 to=$&t1e
+meas tran ic2 avg i(vc2t) from=$&w1 to=$&t1e
+let w5 = t2 + 100n
+let dvod = deriv(vod)
+meas tran slew max dvod from=$&t2 to=$&w5
 let verr = abs(vod - vfinal)
 meas tran tset when verr=0.5m cross=last
 meas tran t5 when verr=5m cross=last
@@ -144,7 +152,8 @@ let tau = (tset - t5) / ln(10)
 let rtg = (vcm0 - vrta) / 1u
 let rns = (vcmi0 - vrna) / 1u
 let ron = rtg + rns
-let ratio = ron * 4.5p / tau
+let c2 = -ic2 / 1e5
+let ratio = ron * c2 / tau
 let iddua = -idd * 1e6
 let step = vfinal - vhold
 let taun = tau * 1e9
@@ -155,6 +164,10 @@ echo "ron_tg_ohm = $&rtg"
 echo "ron_ns_ohm = $&rns"
 echo "ron_ratio = $&ratio"
 echo "tau_ns = $&taun"
+let slewvus = slew / 1e6
+let c2pf = c2 * 1e12
+echo "c2_pf = $&c2pf"
+echo "slew_v_us = $&slewvus"
 echo "idd_ua = $&iddua"
 echo "vhold_v = $&vhold"
 echo "step_v = $&step"

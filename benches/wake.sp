@@ -9,7 +9,11 @@ UMAREL wake-up from power-down, sequencer co-simulated
 .param tvalid={tclk0+20*T} tstop={tclk0+50*T}
 .include ip_bench.inc
 
-.tran 1n {tstop}
+* The co-simulated sequencer's bridges make ngspice cut trtol to 1, which triples
+* the time points. 3 keeps every comparator decision right; 7 let one go wrong at
+* -58 mV in a 54-cycle run.
+.options xtrtol=3
+.tran 10n {tstop}
 .save v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n) v(xip.xcore.xbias.rs)
 
 .meas tran valid_rise when v(valid)={vdd/2} rise=1

@@ -12,9 +12,11 @@ XBB out cib_b cib_t sum pb pbb vdd vss umarel_bank
 XCB cib_t cib_b umarel_r1_ci
 
 * double-delay taps, cross-coupled so that each returns -2 y(n-2)
-XTA other c2a_b c2a_t sum vcm vcmi sa sab sea da dab dea vdd vss umarel_branch
+* Their 4.5 pF needs wide switches: 600 ohm in all at ss_cold keeps R_on C2 under
+* a fifth of the OTA's closed-loop time constant.
+XTA other c2a_b c2a_t sum vcm vcmi sa sab sea da dab dea vdd vss umarel_branch wn=20 wp=20 wns=12
 XKA c2a_t c2a_b umarel_r1_c2
-XTB other c2b_b c2b_t sum vcm vcmi sb sbb seb db dbb deb vdd vss umarel_branch
+XTB other c2b_b c2b_t sum vcm vcmi sb sbb seb db dbb deb vdd vss umarel_branch wn=20 wp=20 wns=12
 XKB c2b_t c2b_b umarel_r1_c2
 
 * input and DAC feed-ins, undelayed

@@ -2,37 +2,39 @@
 
 * Signal-level transmission gate
 * lvt pair, because standard devices leave a dead band near VCM at ss_cold.
-* W 4/8 um gives about 1 kohm at VCM there, so R_on C of a 1.1 pF feed-in is 1.1 ns
-* against an OTA time constant of about 24 ns. L 0.35 um is the lvt minimum.
-.subckt umarel_tg a b on onb vdd vss
-XN a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L 0.35 um is the lvt minimum. Each branch sizes it for its own capacitor.
+.subckt umarel_tg a b on onb vdd vss wn=4 wp=8
+XN a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends umarel_tg
 
 * Switch on a VCMI node (0.45 V)
 * Standard NMOS has 0.7 V of overdrive or more here at every corner. Minimum L keeps
 * its injected charge and its off capacitance to the summing node small.
-.subckt umarel_ns a b on vss
-XN a on b vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt umarel_ns a b on vss w=2
+XN a on b vss sky130_fd_pr__nfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends umarel_ns
 
 * Feed-in branch around a capacitor array (bot: driven plate, top: summing side)
 * Samples sig in s (top plate to VCMI, released early by se), then dumps in d
 * with the bottom plate on VCM and the top plate on the summing node (released early by de).
-.subckt umarel_branch sig bot top sum vcm vcmi s sb se d db de vdd vss
-XS1 sig bot s sb vdd vss umarel_tg
-XS2 top vcmi se vss umarel_ns
-XS3 bot vcm d db vdd vss umarel_tg
-XS4 top sum de vss umarel_ns
+* The defaults suit the feed-ins of 1.1 pF and less: about 1.2 kohm in all at ss_cold,
+* so R_on C is under a tenth of the OTA's 21 ns closed-loop time constant.
+.subckt umarel_branch sig bot top sum vcm vcmi s sb se d db de vdd vss wn=8 wp=8 wns=4
+XS1 sig bot s sb vdd vss umarel_tg wn={wn} wp={wp}
+XS2 top vcmi se vss umarel_ns w={wns}
+XS3 bot vcm d db vdd vss umarel_tg wn={wn} wp={wp}
+XS4 top sum de vss umarel_ns w={wns}
 Cwb bot vss 4f
 Cwt top vss 3f
 .ends umarel_branch
 
 * Integrating bank switches
 * The bank is in the OTA feedback while sel is high, from the start of phi2 to the end of the next phi1.
+* Its R_on sits inside the feedback loop, so it is kept near 400 ohm at ss_cold.
 .subckt umarel_bank out bot top sum sel selb vdd vss
-XS1 out bot sel selb vdd vss umarel_tg
-XS2 top sum sel vss umarel_ns
+XS1 out bot sel selb vdd vss umarel_tg wn=12 wp=12
+XS2 top sum sel vss umarel_ns w=8
 Cwb bot vss 4f
 Cwt top vss 3f
 .ends umarel_bank

@@ -5,7 +5,9 @@
 
 .subckt umarel vdd vss inp inn vrefp vrefn vcm vcmi clk pd_in valid dout
 .model umarel_wake d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake.vvp"]
-.model umarel_to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+* One threshold, because a bridge input between two thresholds reads as unknown,
+* and the sequencer would take the 0 to x and x to 1 steps of one clock edge as two edges.
+.model umarel_to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model umarel_to_pins dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 AIN [clk pd_in] [clk_d pd_in_d] umarel_to_logic
 ASEQ [clk_d pd_in_d] [pd_d rst_d valid_d] umarel_wake

@@ -1,0 +1,59 @@
+# UMAREL
+
+UMAREL is a 4th-order bandpass sigma-delta modulator IP on SKY130 for the 455 kHz IF
+of a digital AM receiver. It samples at fs = 1.82 MHz, puts its noise notch at fs/4,
+and is meant to give 66 dB SNR in 10 kHz around 455 kHz, waking from power-down in
+15 us for duty-cycled listening. Each of its two resonators is a double-delay
+switched-capacitor resonator, z^-2/(1 + z^-2), around one OTA, so the notch is set by
+clock timing and a capacitor ratio error only changes its depth.
+
+```
+            +-----------+      +-----------+      +------------+
+ inp/inn -->| resonator1|----->| resonator2|----->| comparator |---> dout
+     |      |  (OTA 1)  |  +-->|  (OTA 2)  |      |  StrongARM |
+     |      +-----------+  |   +-----------+      +------------+
+     |           ^         |         ^                  |
+     +-----------|---------+         |                  v
+                 |     +-------------+---------+   +---------+
+                 +-----|          dac          |<--| DOUT,   |
+                       |  DOUT(n-1) / DOUT(n-2) |   | held    |
+                       +-----------------------+   +---------+
+   clockgen: p1, p2, early phases, bank selects A/B, strobe     bias: beta multiplier
+   wake (SystemVerilog): pd_in -> pd, rst, valid
+```
+
+## Results
+
+Every figure below is from the transistor schematic (tagged schematic) unless it
+says model; nothing is extracted yet, because no layout is drawn. Each names the run
+that made it. The whole list of open rows is `signoff/pending`.
+
+| Figure | Limit | Value | Kind, run |
+|---|---|---|---|
+| OTA DC gain, ss_cold | at least 60 dB | 69.3 dB | schematic, `signoff sim signoff/umarel.toml ota_ac --corner ss_cold` |
+| OTA phase margin, worse of phi1 and phi2 | at least 60 deg | 93.3 deg (ss_cold) | schematic, same run |
+| CMFB loop phase margin | at least 45 deg | 85.2 deg (ss_cold) | schematic, same run |
+| OTA settling to 0.05 %, ss_cold | at most 240 ns | 192 ns | schematic, `signoff sim signoff/umarel.toml ota_step --corner ss_cold` |
+| Power-down current, ff_hot, clock stopped | at most 5 uA | 0.13 uA | schematic, `signoff sim signoff/umarel.toml pd --corner ff_hot` |
+| Resonator 1 notch shift (own row) | within 0.4 kHz | -27 Hz (tt) | schematic, `signoff sim signoff/umarel.toml res --corner tt` |
+| Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
+
+The full table of the last sign-off run is written by `signoff run` to
+`build/signoff/umarel/spec/table.md`.
+
+## Set-up and use
+
+The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog and the
+sign-off command `signoff`, which is the project's sign-off. Only its last line
+`SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every miss is listed in
+`signoff/pending`. Python packages (numpy, scipy, matplotlib, pytest) are installed by
+the Makefile into `build/venv`.
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make typ     # builds the sequencer and the Python environment, then runs the whole modulator at typical
+make test    # builds the Python environment and runs the tests
+```
+
+`make signoff` runs the whole sign-off; `.ci/run` is what CI runs.
