@@ -22,15 +22,17 @@ that run showed. A row is closed only when the named run has been made.
        (about 61 dB SNR).
      - A one-cycle input tap into resonator 2, equal to its DAC tap, cancels the
        signal at resonator 2's input, so resonator 1 carries only shaped noise.
-     - ``tests/test_coefficients.py`` forces the bank difference in the ideal
-       loop. Status: see below.
+     - ``tests/test_coefficients.py`` forces the difference in the ideal loop:
+       0.03 to 0.19 dB lost in resonator 1, against 21 dB with the input into
+       resonator 1 alone. The snr row with mismatch needs the model (open).
    * - D2
      - high
      - OTA1's transfer-phase load is 2.2 to 2.8 pF and 60 degrees of margin
        needs 9 time constants to 0.05 %, so a 0.28 mS OTA settles in 290 to
        340 ns against 240 ns.
      - gm at least 0.45 mS into the real load at ss_cold, up to 180 uA an OTA.
-     - ``ota_step`` at ss_cold (row ota_settling).
+     - ``ota_step`` at ss_cold (row ota_settling): 192 ns, gm 0.55 mS, at
+       118 uA.
    * - D3
      - high
      - At ss_cold VDD/2 is 0.81 V with thresholds near 0.7 V, so an NMOS input
@@ -38,14 +40,16 @@ that run showed. A row is closed only when the named run has been made.
        band at VCM.
      - VCMI = 0.45 V on summing nodes and top plates, PMOS-input folded cascode,
        NMOS switches on VCMI nodes, lvt transmission gates at signal level.
-     - ``ota_ac`` and ``ota_step`` at ss_cold, with the switch R_on printed by
-       ``ota_step``.
+     - ``ota_ac`` at ss_cold: 69.3 dB, tail headroom 0.46 V. ``ota_step``
+       prints R_on 604 ohm for the C2 path, R_on C2 at 0.14 of the OTA time
+       constant.
    * - D4
      - medium
      - Because fs = 4 f0, the input's third harmonic aliases into the band. A
        slow input switch at ss_cold gives about -67 dBc there.
      - Input sampling branch with HD3 below -80 dBc at -6 dBFS at ss_cold.
-     - Input-branch distortion run at ss_cold, outside CI.
+     - Input-branch distortion run at ss_cold, outside CI. Not run yet
+       (listed in ``signoff/pending``).
    * - D5
      - medium
      - The noise budget left out the C2 tap bank and OTA1's noise gain, so the
@@ -60,8 +64,9 @@ that run showed. A row is closed only when the named run has been made.
        10 ns gap at ff_hot becomes about 28 ns at ss_cold.
      - Gap at least 3 ns at ff_hot and at most 15 ns at ss_cold; phi2 at least
        245 ns at ss_cold.
-     - ``mod`` prints gap12_ns, gap21_ns and phi2_ns at every corner;
-       ``clockgen_tb`` prints them for the block alone.
+     - ``clockgen_tb`` at every corner (own rows clock_gap12 to clock_edges):
+       gaps 5.4 to 10.6 ns and 4.0 to 7.0 ns, phi2 264 ns at ss_cold. ``mod``
+       prints the same widths inside the whole IP.
    * - D7
      - medium
      - 2 + 4 + 12 cycles is 9.9 us, and a CMFB refreshed from a railed output
@@ -69,7 +74,8 @@ that run showed. A row is closed only when the named run has been made.
      - rst presets the CMFB capacitors and holds the outputs at VCM; VALID 13
        cycles after pd_in falls.
      - ``wake`` at every corner (rows wake_time, wake_cmfb, wake_bias,
-       wake_stretch).
+       wake_stretch). A first run found the co-simulated sequencer counting
+       each clock edge twice (``doc/failures/wake-bridge-unknown.rst``).
    * - D8
      - medium
      - The core's DC point is singular, so a window from t = 0 holds a
@@ -82,7 +88,8 @@ that run showed. A row is closed only when the named run has been made.
      - A strobe at the rise of phi1 meets the charge sharing of C2 onto
        resonator 2's output, so the comparator offset acts ten times larger.
      - Strobe at the fall of phi2.
-     - Swing rows at every corner; ``clockgen_tb`` prints strobe_delay_ns.
+     - Swing rows at every corner; ``clockgen_tb`` prints strobe_delay_ns
+       (0.2 to 0.7 ns after phi2 falls). The mismatch run at tt is not made yet.
    * - D10
      - medium
      - Phase margin measured in phi2 alone; in hold the feedback factor is about
@@ -94,14 +101,17 @@ that run showed. A row is closed only when the named run has been made.
      - The settling residual follows y(n-1) and so moves the notch by about
        r fs / 4 pi.
      - Notch budget carries the residual; the model carries it.
-     - ``tests/test_loop.py`` moves the fitted notch by a forced residual; the
-       ``res`` bench fits the y(n-1) coefficient of the transistor resonator.
+     - ``tests/test_loop.py`` moves the fitted notch by a forced residual
+       (r = 5e-3 gave -0.78 kHz against -0.72 expected); the ``res`` bench fits
+       the y(n-1) coefficient of the transistor resonator (-27 Hz at tt).
    * - D12
      - medium
      - A 256-cycle whole-core run is about 600 devices and 140,000 steps, 10 to
        35 minutes a corner on one thread.
      - Budget of 10 minutes a corner for ``mod``; run times recorded.
-     - CPU time of ``mod`` at tt, recorded in the README.
+     - Missed: about 10 s a cycle, 45 minutes at tt
+       (``doc/failures/mod-run-time.rst``). The bench's limit was raised to
+       120 minutes; the logic's transistor count is the next lever.
    * - D13
      - high
      - A fixed coupling of x CI from an OTA output to its own summing node
@@ -112,4 +122,7 @@ that run showed. A row is closed only when the named run has been made.
        fits the y(n-1) and y(n-2) coefficients of the transistor resonator
        from an impulse response, and the project's own row res_notch holds
        the resulting notch shift; the model takes both coefficients.
-     - ``res`` at every corner (own row res_notch).
+     - ``res`` at every corner (own row res_notch): -27 Hz at tt. In the
+       schematic the coupling through an off bank is under 0.01 fF, so the
+       budget is a matter for the layout, which will be extracted into the same
+       bench.

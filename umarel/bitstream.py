@@ -82,3 +82,15 @@ def read_for_command(path):
         return read(path)
     except (BitstreamError, OSError) as error:
         raise SystemExit(f"error: {error}") from None
+
+
+def measure_command(argv, description, figure, measure, digits=4):
+    """Command line of a bitstream measurement: FILE [--tone-bin N], printing 'figure = value'."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("path")
+    parser.add_argument("--tone-bin", type=int, default=None)
+    args = parser.parse_args(argv)
+    bits, fs = read_for_command(args.path)
+    print(f"{figure} = {measure(bits, fs=fs, tone_bin=args.tone_bin):.{digits}f}")

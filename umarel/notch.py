@@ -1,7 +1,5 @@
 """Centre of the NTF notch, fitted to the shaped noise floor of a bitstream."""
 
-import argparse
-
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -95,12 +93,7 @@ def notch_centre(samples, fs: float = FS, tone_bin=None, span: float = SPAN) -> 
 def main(argv=None):
     from . import bitstream
 
-    parser = argparse.ArgumentParser(description="NTF notch centre of a bitstream file")
-    parser.add_argument("path")
-    parser.add_argument("--tone-bin", type=int, default=None)
-    args = parser.parse_args(argv)
-    bits, fs = bitstream.read_for_command(args.path)
-    print(f"notch_khz = {notch_centre(bits, fs=fs, tone_bin=args.tone_bin):.4f}")
+    bitstream.measure_command(argv, "NTF notch centre of a bitstream file", "notch_khz", notch_centre)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """In-band SNR of a bitstream from a Hann-windowed FFT."""
 
-import argparse
 from dataclasses import dataclass
 
 import numpy as np
@@ -61,12 +60,7 @@ def snr_db(samples, fs: float = FS, band=BAND, tone_bin=None, halfwidth: int = 3
 def main(argv=None):
     from . import bitstream
 
-    parser = argparse.ArgumentParser(description="In-band SNR of a bitstream file")
-    parser.add_argument("path")
-    parser.add_argument("--tone-bin", type=int, default=None)
-    args = parser.parse_args(argv)
-    bits, fs = bitstream.read_for_command(args.path)
-    print(f"snr_db = {snr_db(bits, fs=fs, tone_bin=args.tone_bin):.3f}")
+    bitstream.measure_command(argv, "In-band SNR of a bitstream file", "snr_db", snr_db, digits=3)
 
 
 if __name__ == "__main__":

@@ -50,6 +50,10 @@ def vector(waves, name):
         raise WaveformError(f"the waveforms hold no vector {name}") from None
 
 
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
+
+
 def rising_edges(time, signal, level):
     above = signal > level
     index = np.flatnonzero(~above[:-1] & above[1:])
@@ -126,6 +130,22 @@ def impulse_figures(waves, vdd, after):
     }
 
 
+def branch_figures(waves, vdd, bins=256, tone_bin=65):
+    """Third harmonic of the charge that the input branch holds when its top plate is released."""
+    time = vector(waves, "time")
+    releases = falling_edges(time, vector(waves, "v(p1e)"), vdd / 2)
+    if releases.size < bins + 4:
+        raise WaveformError(f"only {releases.size} samples, {bins + 4} needed")
+    held = sample(time, differential(waves, "bot"), releases[4 : bins + 4])
+    spectrum = np.abs(np.fft.rfft(held - held.mean())) / bins
+    harmonic = (3 * tone_bin) % bins
+    harmonic = min(harmonic, bins - harmonic)
+    return {
+        "tone_v": 2 * spectrum[tone_bin],
+        "hd3_dbc": 20 * np.log10(spectrum[harmonic] / spectrum[tone_bin]),
+    }
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -133,7 +153,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["mod", "res"])
+    parser.add_argument("bench", choices=["mod", "res", "hd3"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--after", type=float, default=None, help="res: time of the impulse, s")
@@ -147,6 +167,8 @@ def main(argv=None):
         if args.bench == "mod":
             figures, bits = mod_figures(waves, args.vdd)
             bitstream.write(folder / "mod.bits", bits, FS)
+        elif args.bench == "hd3":
+            figures = branch_figures(waves, args.vdd)
         else:
             if args.after is None:
                 parser.error("res needs --after")

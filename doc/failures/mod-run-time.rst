@@ -1,0 +1,26 @@
+Whole-IP run too slow for its budget
+====================================
+
+The first ``mod`` run at tt (``signoff sim signoff/umarel.toml mod --corner tt``)
+stopped at signoff's 30-minute limit before the end of its 270 cycles. Plain runs
+of the same deck cut to 27 cycles, with ``rusage all``, gave 19 s a cycle with the
+OTA built of 159 unit transistors and a 1 ns step ceiling.
+
+Causes, each measured on the short run:
+
+* The OTA repeated a unit device for every finger, 159 MOSFET instances where 47
+  do. Each finger group is now one instance with nf fingers and the summed width;
+  ota_ac and ota_step gave the same figures to 0.1 %.
+* ``.tran 1n`` also set the largest step to 1 ns, so the quiet parts of each
+  cycle took 1 to 2 ns steps. A step ceiling of 10 ns gave the same fitted
+  notch shift in the ``res`` bench (-27.5 and -27.6 Hz) in 57 s instead of 146 s.
+* The sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1, which tripled
+  the time points of the edge bursts. ``.options xtrtol=3`` halves that cost. With
+  7, a 54-cycle run showed one comparator decision against a -58 mV input, so 3
+  was kept; a 40-cycle run at 3 had no wrong decision.
+
+The whole run now takes about 10 s a cycle at tt, about 45 minutes, against the
+10 minutes of the plan's CPU budget. The budget is still missed: the logic
+(clock generator, DAC, local phase gating) is about two thirds of the 944 MOSFETs
+and sets the time points of every cycle. The bench's time limit was raised to
+120 minutes.
