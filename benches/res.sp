@@ -49,6 +49,9 @@ XLNC ln_t ln_b umarel_r2_r1
 XMLOAD ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 Cstrobe strobe 0 20f
 
+* trtol 1, because with the default 7 the clock generator's kit flip-flop at ff_hot
+* flipped within one step and toggled the bank parity on both clock edges.
+.options trtol=1
 .tran 10n {tstop}
 .save v(clk) v(outp) v(outn)
 .control

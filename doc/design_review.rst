@@ -103,7 +103,7 @@ that run showed. A row is closed only when the named run has been made.
      - Notch budget carries the residual; the model carries it.
      - ``tests/test_loop.py`` moves the fitted notch by a forced residual
        (r = 5e-3 gave -0.78 kHz against -0.72 expected); the ``res`` bench fits
-       the y(n-1) coefficient of the transistor resonator (-27 Hz at tt).
+       the y(n-1) coefficient of the transistor resonator (see D13).
    * - D12
      - medium
      - A 256-cycle whole-core run is about 600 devices and 140,000 steps, 10 to
@@ -122,7 +122,7 @@ that run showed. A row is closed only when the named run has been made.
        fits the y(n-1) and y(n-2) coefficients of the transistor resonator
        from an impulse response, and the project's own row res_notch holds
        the resulting notch shift; the model takes both coefficients.
-     - ``res`` at every corner (own row res_notch): -27 Hz at tt. In the
-       schematic the coupling through an off bank is under 0.01 fF, so the
-       budget is a matter for the layout, which will be extracted into the same
-       bench.
+     - ``res`` at every corner (own row res_notch). The case holds already
+       in the schematic: the fit gives a y(n-1) term of -0.012 to -0.025 and a
+       notch shift of +1.7 to +3.6 kHz, so the row is open
+       (``doc/failures/resonator-notch-shift.rst``).

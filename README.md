@@ -35,7 +35,10 @@ that made it. The whole list of open rows is `signoff/pending`.
 | CMFB loop phase margin | at least 45 deg | 85.2 deg (ss_cold) | schematic, same run |
 | OTA settling to 0.05 %, ss_cold | at most 240 ns | 192 ns | schematic, `signoff sim signoff/umarel.toml ota_step --corner ss_cold` |
 | Power-down current, ff_hot, clock stopped | at most 5 uA | 0.13 uA | schematic, `signoff sim signoff/umarel.toml pd --corner ff_hot` |
-| Resonator 1 notch shift (own row) | within 0.4 kHz | -27 Hz (tt) | schematic, `signoff sim signoff/umarel.toml res --corner tt` |
+| Resonator 1 notch shift (own row) | within 0.4 kHz | +3.60 kHz (tt), not met | schematic, `signoff sim signoff/umarel.toml res --corner tt` |
+| Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | schematic, `signoff run signoff/umarel.toml` |
+| Output common mode at VALID | within 20 mV | 6.8 mV (ff_hot, worst) | schematic, same run |
+| Input branch HD3 at -6 dBFS, ss_cold | below -80 dBc | -47.3 dBc, not met | schematic, `signoff sim signoff/umarel.toml hd3 --corner ss_cold` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
 
 The full table of the last sign-off run is written by `signoff run` to
