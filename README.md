@@ -30,6 +30,9 @@ that made it. The whole list of open rows is `signoff/pending`.
 
 | Figure | Limit | Value | Kind, run |
 |---|---|---|---|
+| Fitted tone minus input, 256 cycles, -6 dBFS | within 1 dB | +0.07 dB tt, +0.01 ss_cold, +0.14 ff_hot | schematic, `signoff run signoff/umarel.toml` (mod) |
+| Peak resonator state over its scaled swing | at most 1 | 1.25 tt, 1.46 ss_cold, 3.05 ff_hot, not met | schematic, same run |
+| Supply current while converting, tt | at most 0.5 mA | 0.364 mA | schematic, same run |
 | OTA DC gain, ss_cold | at least 60 dB | 69.3 dB | schematic, `signoff sim signoff/umarel.toml ota_ac --corner ss_cold` |
 | OTA phase margin, worse of phi1 and phi2 | at least 60 deg | 93.3 deg (ss_cold) | schematic, same run |
 | CMFB loop phase margin | at least 45 deg | 85.2 deg (ss_cold) | schematic, same run |
