@@ -35,5 +35,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata hd3.txt v(clk) v(p1e) v(botp) v(botn)
+* without quit, ngspice -b runs the deck's analysis a second time after the control block
+quit
 .endc
 .end

@@ -40,5 +40,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata mod.txt v(clk) v(dout) v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n)
+* without quit, ngspice -b runs the deck's analysis a second time after the control block
+quit
 .endc
 .end

@@ -59,5 +59,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata res.txt v(clk) v(outp) v(outn)
+* without quit, ngspice -b runs the deck's analysis a second time after the control block
+quit
 .endc
 .end

@@ -19,6 +19,12 @@ Causes, each measured on the short run:
   7, a 54-cycle run showed one comparator decision against a -58 mV input, so 3
   was kept; a 40-cycle run at 3 had no wrong decision.
 
+* The decks that write waveforms from a ``.control`` block ran their transient
+  twice: ``ngspice -b`` runs the deck's own analysis again after the block. A
+  ``quit`` at the end of the block stops that. The first whole sign-off run
+  showed it, with the three ``mod`` runs still busy after 54 minutes of CPU
+  although their waveforms had been written at about 50.
+
 The whole run now takes about 10 s a cycle at tt, about 45 minutes, against the
 10 minutes of the plan's CPU budget. The budget is still missed: the logic
 (clock generator, DAC, local phase gating) is about two thirds of the 944 MOSFETs
