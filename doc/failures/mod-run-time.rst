@@ -16,8 +16,10 @@ Causes, each measured on the short run:
   notch shift in the ``res`` bench (-27.5 and -27.6 Hz) in 57 s instead of 146 s.
 * The sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1, which tripled
   the time points of the edge bursts. ``.options xtrtol=3`` halves that cost. With
-  7, a 54-cycle run showed one comparator decision against a -58 mV input, so 3
-  was kept; a 40-cycle run at 3 had no wrong decision.
+  7, a 54-cycle run at tt showed one comparator decision against a -58 mV input,
+  so 3 was kept; a 40-cycle run at 3 had no wrong decision. These short runs had
+  the sequencer's file missing, so the core ran without reset, and 3 has not been
+  checked at ff_hot, where trtol 7 made the clock divider toggle on both edges.
 
 * The decks that write waveforms from a ``.control`` block ran their transient
   twice: ``ngspice -b`` runs the deck's own analysis again after the block. A
