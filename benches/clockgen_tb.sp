@@ -13,7 +13,7 @@ rclk clk_src clk 200
 vpd pd_src 0 pwl(0 {vdd} 0.7u {vdd} 0.701u 0 {start+5*period+100n} 0 {start+5*period+101n} {vdd})
 rpd pd_src pd 200
 
-xdut vdd_dut 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb strobe clockgen
+xdut vdd_dut 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb pas pbs p1t strobe clockgen
 
 * switch gate loads
 clp1 p1 0 250f
@@ -29,14 +29,32 @@ clpab pab 0 250f
 clpb pb 0 250f
 clpbb pbb 0 250f
 
+* summing selects: the bank summing switches of both resonators and their routing
+vcmi vcmi 0 0.45
+xlpas1 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpas2 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpas3 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpas4 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpbs1 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpbs2 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpbs3 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpbs4 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+clpas pas 0 20f
+clpbs pbs 0 20f
+
+* resonator 2's top-plate switches on its tap from resonator 1
+xlp1t1 vcmi p1t vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp1t2 vcmi p1t vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+clp1t p1t 0 10f
+
 * comparator as the strobe load
 xcmp vdd 0 vcm vcm strobe q qb 0 comparator
 vcm vcm 0 {vdd/2}
 
-.save v(strobe) i(vdut) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(pa) v(pab) v(pb) v(pbb)
+.save v(strobe) i(vdut) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(pa) v(pab) v(pb) v(pbb) v(pas) v(pbs) v(p1t)
 * A 0.2 ns step ceiling with trtol=1 keeps edge timing within about 50 ps. A 1 ns
-* ceiling let a holding kit latch flip within one long step.
-.options trtol=1
+* ceiling let a holding latch flip within one long step.
+.options trtol=1 klu
 .tran 0.1n {start+7*period} 0 0.2n
 
 * gaps, widths and early phases, cycles 2 (into A) and 3 (into B)
@@ -71,6 +89,21 @@ vcm vcm 0 {vdd/2}
 .meas tran bf_3 trig v(p1) val={vdd/2} fall=1 td={c3} targ v(pa) val={vdd/2} fall=1 td={c3}
 .meas tran br_3 trig v(pb) val={vdd/2} rise=1 td={c3} targ v(p2) val={vdd/2} rise=1 td={c3}
 
+* summing selects: the outgoing one falls after p1e and ahead of p1, stays low until
+* the bank swap, and the incoming one rises with its bank select; p1t follows it
+.meas tran sd_2 trig v(pbs) val={vdd/2} fall=1 td={c2} targ v(p1) val={vdd/2} fall=1 td={c2}
+.meas tran sg_2 trig v(p1e) val={vdd/2} fall=1 td={c2} targ v(pbs) val={vdd/2} fall=1 td={c2}
+.meas tran sd_3 trig v(pas) val={vdd/2} fall=1 td={c3} targ v(p1) val={vdd/2} fall=1 td={c3}
+.meas tran sg_3 trig v(p1e) val={vdd/2} fall=1 td={c3} targ v(pas) val={vdd/2} fall=1 td={c3}
+.meas tran sr_2 trig v(pa) val={vdd/2} rise=1 td={c2} targ v(pas) val={vdd/2} rise=1 td={c2}
+.meas tran sr_3 trig v(pb) val={vdd/2} rise=1 td={c3} targ v(pbs) val={vdd/2} rise=1 td={c3}
+.meas tran tg_2 trig v(pbs) val={vdd/2} fall=1 td={c2} targ v(p1t) val={vdd/2} fall=1 td={c2}
+.meas tran tl_2 trig v(p1t) val={vdd/2} fall=1 td={c2} targ v(p1) val={vdd/2} fall=1 td={c2}
+.meas tran tg_3 trig v(pas) val={vdd/2} fall=1 td={c3} targ v(p1t) val={vdd/2} fall=1 td={c3}
+.meas tran tl_3 trig v(p1t) val={vdd/2} fall=1 td={c3} targ v(p1) val={vdd/2} fall=1 td={c3}
+.meas tran hs_2 max v(pbs) from={c2+12n} to={c2+period-20n}
+.meas tran hs_3 max v(pas) from={c3+12n} to={c3+period-20n}
+
 * 10-90 % edges of every phase output
 .meas tran tr_p1 trig v(p1) val={0.1*vdd} rise=1 td={c2} targ v(p1) val={0.9*vdd} rise=1 td={c2}
 .meas tran tf_p1 trig v(p1) val={0.9*vdd} fall=1 td={c2} targ v(p1) val={0.1*vdd} fall=1 td={c2}
@@ -96,6 +129,12 @@ vcm vcm 0 {vdd/2}
 .meas tran tf_pb trig v(pb) val={0.9*vdd} fall=1 td={c2} targ v(pb) val={0.1*vdd} fall=1 td={c2}
 .meas tran tr_pbb trig v(pbb) val={0.1*vdd} rise=1 td={c2} targ v(pbb) val={0.9*vdd} rise=1 td={c2}
 .meas tran tf_pbb trig v(pbb) val={0.9*vdd} fall=1 td={c2} targ v(pbb) val={0.1*vdd} fall=1 td={c2}
+.meas tran tr_p1t trig v(p1t) val={0.1*vdd} rise=1 td={c2} targ v(p1t) val={0.9*vdd} rise=1 td={c2}
+.meas tran tf_p1t trig v(p1t) val={0.9*vdd} fall=1 td={c2} targ v(p1t) val={0.1*vdd} fall=1 td={c2}
+.meas tran tr_pas trig v(pas) val={0.1*vdd} rise=1 td={c2} targ v(pas) val={0.9*vdd} rise=1 td={c2}
+.meas tran tf_pas trig v(pas) val={0.9*vdd} fall=1 td={c2} targ v(pas) val={0.1*vdd} fall=1 td={c2}
+.meas tran tr_pbs trig v(pbs) val={0.1*vdd} rise=1 td={c2} targ v(pbs) val={0.9*vdd} rise=1 td={c2}
+.meas tran tf_pbs trig v(pbs) val={0.9*vdd} fall=1 td={c2} targ v(pbs) val={0.1*vdd} fall=1 td={c2}
 
 * first rise after pd leaves bank A selected
 .meas tran pa_first find v(pa) at={start+period/4}
@@ -108,6 +147,9 @@ vcm vcm 0 {vdd/2}
 .meas tran hi_p2e max v(p2e) from={start+6*period} to={start+7*period}
 .meas tran hi_pa max v(pa) from={start+6*period} to={start+7*period}
 .meas tran hi_pb max v(pb) from={start+6*period} to={start+7*period}
+.meas tran hi_pas max v(pas) from={start+6*period} to={start+7*period}
+.meas tran hi_pbs max v(pbs) from={start+6*period} to={start+7*period}
+.meas tran hi_p1t max v(p1t) from={start+6*period} to={start+7*period}
 .meas tran hi_strobe max v(strobe) from={start+6*period} to={start+7*period}
 
 * no overlap of the switch phases or of the banks, counting the complements
@@ -136,9 +178,15 @@ vcm vcm 0 {vdd/2}
 .meas tran strobe_delay_ns param='max(s_2,s_3)*1e9'
 .meas tran strobe_lead_ns param='min(sl_2,sl_3)*1e9'
 .meas tran strobe_fall_lead_ns param='min(sf_2,sf_3)*1e9'
-.meas tran rise_ns param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(tr_p1,tr_p1b),tr_p2),tr_p2b),tr_p1e),tr_p1eb),tr_p2e),tr_p2eb),tr_pa),tr_pab),tr_pb),tr_pbb),tf_p1),tf_p1b),tf_p2),tf_p2b),tf_p1e),tf_p1eb),tf_p2e),tf_p2eb),tf_pa),tf_pab),tf_pb),tf_pbb)*1e9'
+.meas tran rise_ns param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(tr_p1,tr_p1b),tr_p2),tr_p2b),tr_p1e),tr_p1eb),tr_p2e),tr_p2eb),tr_pa),tr_pab),tr_pb),tr_pbb),tr_pas),tr_pbs),tf_p1),tf_p1b),tf_p2),tf_p2b),tf_p1e),tf_p1eb),tf_p2e),tf_p2eb),tf_pa),tf_pab),tf_pb),tf_pbb),tf_pas),tf_pbs),tr_p1t),tf_p1t)*1e9'
+.meas tran sum_lead_ns param='min(sd_2,sd_3)*1e9'
+.meas tran sum_lag_ns param='min(sg_2,sg_3)*1e9'
+.meas tran sum_skew_ns param='max(abs(sr_2),abs(sr_3))*1e9'
+.meas tran tap_lag_ns param='min(tg_2,tg_3)*1e9'
+.meas tran tap_lead_ns param='min(tl_2,tl_3)*1e9'
+.meas tran sum_hold_v param='max(hs_2,hs_3)'
 .meas tran first_bank_ok param='(pa_first>vdd/2)*(pb_first<vdd/2)'
-.meas tran pd_high_v param='max(max(max(max(max(max(hi_p1,hi_p2),hi_p1e),hi_p2e),hi_pa),hi_pb),hi_strobe)'
+.meas tran pd_high_v param='max(max(max(max(max(max(max(max(max(hi_p1,hi_p2),hi_p1e),hi_p2e),hi_pa),hi_pb),hi_pas),hi_pbs),hi_p1t),hi_strobe)'
 .meas tran overlap_v param='ov12'
 .meas tran bank_overlap_v param='ovab'
 .meas tran idd_ua param='-irun*1e6'

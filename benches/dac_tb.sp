@@ -11,7 +11,7 @@ vclk clk_src 0 pulse(0 {vdd} {start} 1n 1n {period/2-1n} {period})
 rclk clk_src clk 200
 vpd pd_src 0 pwl(0 {vdd} 0.7u {vdd} 0.701u 0)
 rpd pd_src pd 200
-xclk vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb strobe clockgen
+xclk vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb pas pbs p1t strobe clockgen
 clp1 p1 0 250f
 clp1b p1b 0 250f
 clp2 p2 0 250f
@@ -39,7 +39,7 @@ vrefn vrefn_src 0 {vdd/2-vref/2}
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
 
-xdut vdd_dut 0 q qb p1 p1b pd vrefp vrefn dac1p dac1n dac2p dac2n dac
+xdut vdd_dut 0 q qb p2e p2eb pd vrefp vrefn dac1p dac1n dac2p dac2n dac
 
 * DAC capacitors behind a resonator-like lvt sampling switch, far plates at VCMI.
 * The switched plates return to VCM in phi2, so every phi1 starts with a 0.3 V step.
@@ -71,7 +71,10 @@ c_dac2n plate_dac2n vcmi 0.72p
 * A 0.2 ns step ceiling with trtol=1 keeps edge timing within about 50 ps. A 1 ns
 * ceiling let a holding kit latch flip within one long step.
 .options trtol=1
-.tran 0.1n {start+9*period} 0 0.2n
+.options klu
+
+* the run goes 20 ns past the last clk rise, so the last p1e fall is inside it
+.tran 0.1n {start+9*period+20n} 0 0.2n
 
 * settling after q rises (cycle 3) and falls (cycle 6), inside the phi1 that follows
 .meas tran tq3 when v(q)={vdd/2} rise=1 td={start+3*period}
@@ -103,6 +106,24 @@ c_dac2n plate_dac2n vcmi 0.72p
 .meas tran d1_8 find par('v(dac1p)-v(dac1n)') at={start+9*period-10n}
 .meas tran d2_8 find par('v(dac2p)-v(dac2n)') at={start+9*period-10n}
 
+* dac2 level where resonator 2 freezes its DAC sample, against the decision two strobes back
+.meas tran h2_1 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+1*period+period/2}
+.meas tran h2_2 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+2*period+period/2}
+.meas tran h2_3 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+3*period+period/2}
+.meas tran h2_4 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+4*period+period/2}
+.meas tran h2_5 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+5*period+period/2}
+.meas tran h2_6 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+6*period+period/2}
+.meas tran h2_7 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+7*period+period/2}
+.meas tran h2_8 find par('v(dac2p)-v(dac2n)') when v(p1e)={vdd/2} fall=1 td={start+8*period+period/2}
+.meas tran qs_0 find v(q) when v(p1e)={vdd/2} fall=1 td={start+0*period+period/2}
+.meas tran qs_1 find v(q) when v(p1e)={vdd/2} fall=1 td={start+1*period+period/2}
+.meas tran qs_2 find v(q) when v(p1e)={vdd/2} fall=1 td={start+2*period+period/2}
+.meas tran qs_3 find v(q) when v(p1e)={vdd/2} fall=1 td={start+3*period+period/2}
+.meas tran qs_4 find v(q) when v(p1e)={vdd/2} fall=1 td={start+4*period+period/2}
+.meas tran qs_5 find v(q) when v(p1e)={vdd/2} fall=1 td={start+5*period+period/2}
+.meas tran qs_6 find v(q) when v(p1e)={vdd/2} fall=1 td={start+6*period+period/2}
+.meas tran qs_7 find v(q) when v(p1e)={vdd/2} fall=1 td={start+7*period+period/2}
+
 * break before make, drive left on the other set while one set is on
 .meas tran ov1 max par('min(max(v(xdut.s1),vdd-v(xdut.s1n)),max(v(xdut.t1),vdd-v(xdut.t1n)))') from={start} to={start+9*period}
 .meas tran ov2 max par('min(max(v(xdut.s2),vdd-v(xdut.s2n)),max(v(xdut.t2),vdd-v(xdut.t2n)))') from={start} to={start+9*period}
@@ -118,6 +139,7 @@ c_dac2n plate_dac2n vcmi 0.72p
 .meas tran dac1_ok param='(d1_0>0)*(d1_1<0)*(d1_2<0)*(d1_3>0)*(d1_4>0)*(d1_5>0)*(d1_6<0)*(d1_7>0)*(d1_8<0)'
 .meas tran delay_ok param='(1-abs((d2_1>0)-(d1_0>0)))*(1-abs((d2_2>0)-(d1_1>0)))*(1-abs((d2_3>0)-(d1_2>0)))*(1-abs((d2_4>0)-(d1_3>0)))*(1-abs((d2_5>0)-(d1_4>0)))*(1-abs((d2_6>0)-(d1_5>0)))*(1-abs((d2_7>0)-(d1_6>0)))*(1-abs((d2_8>0)-(d1_7>0)))'
 .meas tran overlap_v param='max(ov1,ov2)'
+.meas tran dac2_sample_errors param='abs((h2_1>0)-(qs_0>vdd/2))+abs((h2_2>0)-(qs_1>vdd/2))+abs((h2_3>0)-(qs_2>vdd/2))+abs((h2_4>0)-(qs_3>vdd/2))+abs((h2_5>0)-(qs_4>vdd/2))+abs((h2_6>0)-(qs_5>vdd/2))+abs((h2_7>0)-(qs_6>vdd/2))+abs((h2_8>0)-(qs_7>vdd/2))'
 .meas tran idd_pd_ua param='-ipd*1e6'
 .meas tran idd_ua param='-irun*1e6'
 

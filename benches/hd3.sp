@@ -21,13 +21,14 @@ Vclk clk_s 0 pulse(0 {vdd} {tclk0} 1n 1n {T/2-1n} {T})
 Rclk clk_s clk 50
 Vpd pd 0 0
 
-XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb strobe clockgen
+XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb pas pbs p1t strobe clockgen
 XBP inp botp topp vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
 XCP topp botp umarel_r1_in
 XBN inn botn topn vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
 XCN topn botn umarel_r1_in
 Cstrobe strobe 0 20f
 
+.options klu
 .tran 5n {tstop}
 .save v(clk) v(botp) v(botn) v(p1e)
 .control

@@ -14,11 +14,14 @@ UMAREL modulator, whole IP converting a -6 dBFS tone at fs/4 + 1 kHz through 1 k
 
 * The co-simulated sequencer's bridges make ngspice cut trtol to 1, which triples
 * the time points. At tt, 7 let one comparator decision go wrong at -58 mV in a
-* 54-cycle run and 3 gave none in 40 cycles; 3 is not yet checked at ff_hot.
-.options xtrtol=3
+* 54-cycle run, so 3 is kept. The mod bench counts decision_errors at every corner.
+.options xtrtol=3 klu
 .tran 10n {tstop}
 .save v(dout) v(valid) v(clk) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n)
-.save v(xip.xcore.p1) v(xip.xcore.p2) i(vdd)
+.save v(xip.xcore.p1) v(xip.xcore.p2) i(vdd) v(inp) v(inn)
+* loop checks: DAC lines, bank selects and strobe
+.save v(xip.xcore.p1e) v(xip.xcore.pa) v(xip.xcore.pb) v(xip.xcore.strobe)
+.save v(xip.xcore.dac1p) v(xip.xcore.dac1n) v(xip.xcore.dac2p) v(xip.xcore.dac2n)
 
 * valid must come 13 edges after pd_in falls
 .meas tran valid_at when v(valid)={vdd/2} rise=1
@@ -39,7 +42,7 @@ UMAREL modulator, whole IP converting a -6 dBFS tone at fs/4 + 1 kHz through 1 k
 run
 set wr_singlescale
 set wr_vecnames
-wrdata mod.txt v(clk) v(dout) v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n)
+wrdata mod.txt v(clk) v(dout) v(valid) v(inp) v(inn) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n) v(xip.xcore.p1e) v(xip.xcore.pa) v(xip.xcore.pb) v(xip.xcore.strobe) v(xip.xcore.dac1p) v(xip.xcore.dac1n) v(xip.xcore.dac2p) v(xip.xcore.dac2n)
 * without quit, ngspice -b runs the deck's analysis a second time after the control block
 quit
 .endc

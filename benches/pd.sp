@@ -6,6 +6,7 @@ UMAREL power-down current with the clock stopped
 .param tpdin=1 ftone={16421/65536*fs} amp=0
 .include ip_bench.inc
 
+.options klu
 .tran 5n 20u
 .save i(vdd) v(valid)
 .meas tran idd_avg avg i(vdd) from=10u to=20u

@@ -36,22 +36,46 @@ Vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
 Rrst rst_s rst 50
 
 XBIAS vdd 0 pd ib1 ib2 bias
-XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb strobe clockgen
+XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb pas pbs p1t strobe clockgen
+XPH vdd 0 p1 p1eb p2 p2eb pa pab pb pbb rst
++ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rstb phases
 XRES vdd 0 inp inn dac1p dac1n dac2p dac2n outp outn ib1 vcm vcmi
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb rst pd resonator1
++ p1 p1b p2 p2b p1e p2e pa pab pb pbb pas pbs
++ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rst rstb pd resonator1
 
 * loads: resonator 2's tap from resonator 1, its summing node held at VCMI,
 * a PMOS diode like an OTA's on the second bias output, and the comparator's clock
-XLP outp lp_b lp_t vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
+XLP outp lp_b lp_t vcmi vcm vcmi p1 p1b p1t p2 p2b p2e vdd 0 umarel_branch
 XLPC lp_t lp_b umarel_r2_r1
-XLN outn ln_b ln_t vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
+XLN outn ln_b ln_t vcmi vcm vcmi p1 p1b p1t p2 p2b p2e vdd 0 umarel_branch
 XLNC ln_t ln_b umarel_r2_r1
 XMLOAD ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 Cstrobe strobe 0 20f
 
-* trtol 1, because with the default 7 the clock generator's kit flip-flop at ff_hot
-* flipped within one step and toggled the bank parity on both clock edges.
-.options trtol=1
+* resonator 2's bank summing switches and, as capacitance, its other gated switch gates
+XLSA1 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLSA2 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLSB1 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLSB2 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cl2sa sa 0 180f
+Cl2sab sab 0 180f
+Cl2sb sb 0 180f
+Cl2sbb sbb 0 180f
+Cl2da da 0 180f
+Cl2dab dab 0 180f
+Cl2db db 0 180f
+Cl2dbb dbb 0 180f
+Cl2sea sea 0 40f
+Cl2seb seb 0 40f
+Cl2dea dea 0 40f
+Cl2deb deb 0 40f
+Cl2c1 c1 0 10f
+Cl2c1b c1b 0 10f
+Cl2c2 c2 0 10f
+Cl2c2b c2b 0 10f
+
+* trtol 1 for the fit: at the default 7 alpha moves by up to 3e-4 (about 40 Hz).
+.options trtol=1 klu
 .tran 10n {tstop}
 .save v(clk) v(outp) v(outn)
 .control

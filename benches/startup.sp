@@ -21,7 +21,7 @@ rs1n s1n vcmi 10k
 rs2p s2p vcmi 10k
 rs2n s2n vcmi 10k
 
-.options method=gear
+.options method=gear klu
 .tran 10n {tend} 0 20n
 
 .control

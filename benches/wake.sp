@@ -11,8 +11,8 @@ UMAREL wake-up from power-down, sequencer co-simulated
 
 * The co-simulated sequencer's bridges make ngspice cut trtol to 1, which triples
 * the time points. At tt, 7 let one comparator decision go wrong at -58 mV in a
-* 54-cycle run and 3 gave none in 40 cycles; 3 is not yet checked at ff_hot.
-.options xtrtol=3
+* 54-cycle run, so 3 is kept. The mod bench counts decision_errors at every corner.
+.options xtrtol=3 klu
 .tran 10n {tstop}
 .save v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n) v(xip.xcore.xbias.rs)
 

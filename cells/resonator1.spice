@@ -2,13 +2,13 @@
 * Needs cells/sc_parts.spice and cells/capacitors.spice, which the including deck or core reads once.
 
 * One side: out is this side's output, other the opposite output, sum the summing node
-.subckt umarel_r1_half out other sum sig dac vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb
+.subckt umarel_r1_half out other sum sig dac vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb pas pbs
 + sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss
 
 * integrating banks A and B
-XBA out cia_b cia_t sum pa pab vdd vss umarel_bank
+XBA out cia_b cia_t sum pa pab pas vdd vss umarel_bank
 XCA cia_t cia_b umarel_r1_ci
-XBB out cib_b cib_t sum pb pbb vdd vss umarel_bank
+XBB out cib_b cib_t sum pb pbb pbs vdd vss umarel_bank
 XCB cib_t cib_b umarel_r1_ci
 
 * double-delay taps, cross-coupled so that each returns -2 y(n-2)
@@ -41,11 +41,11 @@ Cwo out vss 60f
 .ends umarel_r1_half
 
 .subckt resonator1 vdd vss inp inn dac1p dac1n dac2p dac2n outp outn ib vcm vcmi
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb rst pd
-XPH vdd vss p1 p1e p2 p2e pa pb rst sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rstb umarel_phases
++ p1 p1b p2 p2b p1e p2e pa pab pb pbb pas pbs
++ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rst rstb pd
 XOTA vdd vss sumn sump outp outn ib vcm c1 c1b c2 c2b pd ota
-XHP outp outn sump inp dac1p vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb
+XHP outp outn sump inp dac1p vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb pas pbs
 + sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss umarel_r1_half
-XHN outn outp sumn inn dac1n vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb
+XHN outn outp sumn inn dac1n vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb pas pbs
 + sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss umarel_r1_half
 .ends resonator1

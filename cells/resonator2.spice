@@ -2,13 +2,13 @@
 * Needs cells/sc_parts.spice and cells/capacitors.spice, which the including deck or core reads once.
 
 * One side: out is this side's output, other the opposite output, sum the summing node
-.subckt umarel_r2_half out other sum sig first dac vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb
+.subckt umarel_r2_half out other sum sig first dac vcm vcmi p1 p1b p1e p2 p2b p2e p1t pa pab pb pbb pas pbs
 + sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss
 
 * integrating banks A and B
-XBA out cia_b cia_t sum pa pab vdd vss umarel_bank
+XBA out cia_b cia_t sum pa pab pas vdd vss umarel_bank
 XCA cia_t cia_b umarel_r2_ci
-XBB out cib_b cib_t sum pb pbb vdd vss umarel_bank
+XBB out cib_b cib_t sum pb pbb pbs vdd vss umarel_bank
 XCB cib_t cib_b umarel_r2_ci
 
 * double-delay taps, cross-coupled so that each returns -2 y(n-2)
@@ -19,8 +19,9 @@ XKA c2a_t c2a_b umarel_r2_c2
 XTB other c2b_b c2b_t sum vcm vcmi sb sbb seb db dbb deb vdd vss umarel_branch wn=20 wp=20 wns=12
 XKB c2b_t c2b_b umarel_r2_c2
 
-* resonator 1 into 2, sampled while resonator 1 holds y1(n-1)
-XR1 first r1_b r1_t sum vcm vcmi p1 p1b p1e p2 p2b p2e vdd vss umarel_branch
+* Resonator 1 into 2, sampled while resonator 1 holds y1(n-1). The top plate is
+* released by p1t, after resonator 1's bank has left its summing node.
+XR1 first r1_b r1_t sum vcm vcmi p1 p1b p1t p2 p2b p2e vdd vss umarel_branch
 XC1 r1_t r1_b umarel_r2_r1
 
 * input with one cycle of delay: a pair that alternates with the banks
@@ -51,11 +52,11 @@ Cwo out vss 60f
 .ends umarel_r2_half
 
 .subckt resonator2 vdd vss inp inn in1p in1n dac1p dac1n dac2p dac2n outp outn ib vcm vcmi
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb rst pd
-XPH vdd vss p1 p1e p2 p2e pa pb rst sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rstb umarel_phases
++ p1 p1b p2 p2b p1e p2e p1t pa pab pb pbb pas pbs
++ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rst rstb pd
 XOTA vdd vss sumn sump outp outn ib vcm c1 c1b c2 c2b pd ota
-XHP outp outn sump inp in1p dac2p vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb
+XHP outp outn sump inp in1p dac2p vcm vcmi p1 p1b p1e p2 p2b p2e p1t pa pab pb pbb pas pbs
 + sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss umarel_r2_half
-XHN outn outp sumn inn in1n dac2n vcm vcmi p1 p1b p1e p2 p2b p2e pa pab pb pbb
+XHN outn outp sumn inn in1n dac2n vcm vcmi p1 p1b p1e p2 p2b p2e p1t pa pab pb pbb pas pbs
 + sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss umarel_r2_half
 .ends resonator2

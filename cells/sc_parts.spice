@@ -1,4 +1,4 @@
-* Switches, branches and local phase gating shared by resonator1 and resonator2
+* Switches and branches shared by resonator1 and resonator2
 
 * Signal-level transmission gate
 * lvt pair, because standard devices leave a dead band near VCM at ss_cold.
@@ -32,43 +32,12 @@ Cwt top vss 3f
 * Integrating bank switches
 * The bank is in the OTA feedback while sel is high, from the start of phi2 to the end of the next phi1.
 * Its R_on sits inside the feedback loop, so it is kept near 400 ohm at ss_cold.
-.subckt umarel_bank out bot top sum sel selb vdd vss
+* The summing switch has its own select, which opens it inside the bank's last phi1,
+* after p1e and ahead of every output-side release. Charge that reaches the summing node
+* while the bank is still closed would otherwise be handed to the next bank.
+.subckt umarel_bank out bot top sum sel selb ssel vdd vss
 XS1 out bot sel selb vdd vss umarel_tg wn=12 wp=12
-XS2 top sum sel vss umarel_ns w=8
+XS2 top sum ssel vss umarel_ns w=8
 Cwb bot vss 4f
 Cwt top vss 3f
 .ends umarel_bank
-
-* AND gate with both senses
-.subckt umarel_and a b y yb vdd vss
-XG a b vss vss vdd vdd yb sky130_fd_sc_hd__nand2_1
-XI yb vss vss vdd vdd y sky130_fd_sc_hd__inv_2
-.ends umarel_and
-
-* OR gate with both senses
-.subckt umarel_or a b y yb vdd vss
-XG a b vss vss vdd vdd yb sky130_fd_sc_hd__nor2_1
-XI yb vss vss vdd vdd y sky130_fd_sc_hd__inv_1
-.ends umarel_or
-
-* Local phases of one resonator
-* Bank-gated sample and dump phases for the C2 taps and the alternating input pair,
-* and the OTA's CMFB phases, which rst forces on together so that the CMFB presets.
-.subckt umarel_phases vdd vss p1 p1e p2 p2e pa pb rst
-+ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rstb
-XSA p1 pa sa sab vdd vss umarel_and
-XEA p1e pa sea seab vdd vss umarel_and
-XDA p2 pa da dab vdd vss umarel_and
-XFA p2e pa dea deab vdd vss umarel_and
-XSB p1 pb sb sbb vdd vss umarel_and
-XEB p1e pb seb sebb vdd vss umarel_and
-XDB p2 pb db dbb vdd vss umarel_and
-XFB p2e pb deb debb vdd vss umarel_and
-XC1 p1 rst c1 c1b vdd vss umarel_or
-XC2 p2 rst c2 c2b vdd vss umarel_or
-XR rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
-Cw1 sa vss 5f
-Cw2 sb vss 5f
-Cw3 da vss 5f
-Cw4 db vss 5f
-.ends umarel_phases

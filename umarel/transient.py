@@ -6,6 +6,7 @@ bench's post script there and reads the figures it prints.
 """
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -14,12 +15,14 @@ from pathlib import Path
 import numpy as np
 
 from . import bitstream, tonefit
-from .constants import FS, SWING, TEST_AMPLITUDE, TONE_FREQUENCY
+from .constants import FS, SWING, TEST_AMPLITUDE, TONE_FREQUENCY, VREF
 
 RECORD_CYCLES = 256
 # States are read just before the clock's rising edge: the transfer of the phi2 before it
 # has settled and resonator 2's held output is what the comparator decided on.
 SAMPLE_BEFORE_EDGE = 2e-9
+COMPARATOR_RESOLUTION = 1e-3
+UNITS_PATH = Path(__file__).resolve().parent / "capacitor_units.json"
 
 
 class WaveformError(ValueError):
@@ -70,7 +73,7 @@ def sample(time, signal, instants):
 
 
 def mod_figures(waves, vdd):
-    """Tone error, swing and decision count over the 256 cycles after VALID."""
+    """Tone error, swing and loop checks over the 256 cycles after VALID."""
     time = vector(waves, "time")
     edges = rising_edges(time, vector(waves, "v(clk)"), vdd / 2)
     valid = rising_edges(time, vector(waves, "v(valid)"), vdd / 2)
@@ -97,10 +100,99 @@ def mod_figures(waves, vdd):
         "swing1_ratio": np.abs(y1).max() / SWING,
         "swing2_ratio": np.abs(y2).max() / SWING,
         "swing_raw_ratio": raw / SWING,
-        "decision_errors": int(np.count_nonzero(np.sign(y2) != bits)),
         "window_start_us": window[0] * 1e6,
     }
+    figures.update(loop_checks(waves, vdd, window, bits))
+    inputs = sample(time, differential(waves, "in"), sample_releases(waves, vdd, window)) / VREF
+    figures.update(fitted_taps(y1 / VREF, y2 / VREF, inputs, bits))
     return figures, bits
+
+
+def sample_releases(waves, vdd, window):
+    """The fall of p1e that ends each phi1 sample, the first one after each clock edge of the window."""
+    time = vector(waves, "time")
+    falls = falling_edges(time, vector(waves, "v(xip.xcore.p1e)"), vdd / 2)
+    index = np.searchsorted(falls, window)
+    if index[-1] >= falls.size or np.any(falls[index] - window > 0.25 / FS):
+        raise WaveformError("p1e does not fall within a quarter cycle after every clock edge of the window")
+    return falls[index]
+
+
+def loop_checks(waves, vdd, window, bits):
+    """Counts of cycles in which the DAC lines, the bank selects or the decisions go wrong.
+
+    bits[k] is the decision held at clock edge k. The DAC capacitors sampled in the
+    phi1 that ends just after edge k must see bits[k] on dac1 and bits[k - 1] on dac2,
+    frozen when p1e falls. Bank A and bank B must alternate, one select high in each phi2.
+    A decision must follow the sign of resonator 2's output at the strobe wherever that
+    output is beyond the comparator's resolution.
+    """
+    time = vector(waves, "time")
+    releases = sample_releases(waves, vdd, window)
+    dac1 = np.sign(sample(time, differential(waves, "xip.xcore.dac1"), releases))
+    dac2 = np.sign(sample(time, differential(waves, "xip.xcore.dac2"), releases))
+
+    middle = window + 0.25 / FS
+    bank_a = sample(time, vector(waves, "v(xip.xcore.pa)"), middle) > vdd / 2
+    bank_b = sample(time, vector(waves, "v(xip.xcore.pb)"), middle) > vdd / 2
+    one_bank = bank_a != bank_b
+    slips = np.count_nonzero(~one_bank) + np.count_nonzero(one_bank[1:] & one_bank[:-1] & (bank_a[1:] == bank_a[:-1]))
+
+    # the strobe that decides bits[k] rises in the cycle before edge k
+    strobes = rising_edges(time, vector(waves, "v(xip.xcore.strobe)"), vdd / 2)
+    index = np.searchsorted(strobes, window) - 1
+    if index[0] < 0 or np.any(window - strobes[index] > 1 / FS):
+        raise WaveformError("no strobe in the cycle before every clock edge of the window")
+    decided = sample(time, differential(waves, "xip.xcore.y2"), strobes[index])
+    clear = np.abs(decided) > COMPARATOR_RESOLUTION
+
+    return {
+        "dac1_errors": int(np.count_nonzero(dac1 != bits)),
+        "dac2_errors": int(np.count_nonzero(dac2[1:] != bits[:-1])),
+        "bank_slips": int(slips),
+        "decision_errors": int(np.count_nonzero(clear & (np.sign(decided) != bits))),
+    }
+
+
+def fitted_taps(y1, y2, u, v):
+    """Least-squares fit of each resonator's sampled states to its difference equation.
+
+    All values are in units of vref: y1[k] and y2[k] are the states held before clock
+    edge k, u[k] the input frozen just after it and v[k] the decision held at it.
+
+        y1[k+1] = h1 y1[k-1] + alpha1 y1[k] + a1 u[k] + b1 v[k]
+        y2[k+1] = h2 y2[k-1] + alpha2 y2[k] + c y1[k] + a2 u[k-1] + b2 v[k-1]
+    """
+    design = realised_design_taps()
+    v = np.asarray(v, dtype=float)
+    k = np.arange(1, y1.size - 1)
+
+    first = np.column_stack([y1[k - 1], y1[k], u[k], v[k]])
+    (h1, alpha1, a1, b1), *_ = np.linalg.lstsq(first, y1[k + 1], rcond=None)
+    second = np.column_stack([y2[k - 1], y2[k], y1[k], u[k - 1], v[k - 1]])
+    (h2, alpha2, c, a2, b2), *_ = np.linalg.lstsq(second, y2[k + 1], rcond=None)
+    residual1 = y1[k + 1] - first @ np.array([h1, alpha1, a1, b1])
+    residual2 = y2[k + 1] - second @ np.array([h2, alpha2, c, a2, b2])
+
+    fitted = {
+        "r1_hold": h1, "r1_alpha": alpha1, "r1_a1": a1, "r1_b1": b1,
+        "r2_hold": h2, "r2_alpha": alpha2, "r2_c": c, "r2_a2": a2, "r2_b2": b2,
+    }
+    figures = {}
+    for name, value in fitted.items():
+        figures[name] = float(value)
+        figures[f"{name}_design"] = design[name]
+    figures["r1_fit_rms"] = float(np.sqrt(np.mean(residual1**2)))
+    figures["r2_fit_rms"] = float(np.sqrt(np.mean(residual2**2)))
+    return figures
+
+
+def realised_design_taps():
+    units = json.loads(UNITS_PATH.read_text())["taps"]
+    return {
+        "r1_hold": -1.0, "r1_alpha": 0.0, "r1_a1": units["a1"], "r1_b1": units["b1"],
+        "r2_hold": -1.0, "r2_alpha": 0.0, "r2_c": units["c"], "r2_a2": units["a2"], "r2_b2": units["b2"],
+    }
 
 
 def impulse_figures(waves, vdd, after):

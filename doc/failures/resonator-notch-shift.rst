@@ -19,13 +19,34 @@ ss_cold    -0.0120   -0.986    +1.74 kHz
 ff_hot     -0.0203   -0.976    +2.98 kHz
 =========  ========  ========  ==============
 
-This is the case of a fixed coupling from an OTA output to its own summing node,
-about 2 % of CI, far over the 5 fF (0.2 %) budget. In the schematic the coupling
-through an off bank is under 0.01 fF, so the charge must come from the bank swap:
-the old bank's switches open while the OTA output still holds y(n-1), and the
-summing node carries about 1.8 pF of OTA input capacitance, which keeps any charge
-left there and hands it to the next bank. The cause is not confirmed yet, and the
-fix is open: the row res_notch stays in ``signoff/pending`` with these figures.
-The trtol = 7 figures were an artefact of the time step. The mod and wake benches
-run with a trtol of 3 (their XSPICE bridges would force 1), and the
-clock generator's own benches with 1.
+The coupling through an off bank is under 0.01 fF in the schematic, so the charge
+came from the bank swap. Two orders were wrong. At the fall of phi1 the gates that
+release on the output side (C2 sampling, resonator 2's sampling of resonator 1,
+the CMFB share switches) kicked the OTA outputs while the outgoing bank was still
+closed, and its summing switch opened about 1 ns later and froze the disturbed
+summing node in the OTA's 1.8 pF input capacitance, which handed it to the next
+bank. The bank's output gate also opened before its summing switch.
+
+Fix: each bank's summing switch has its own select (pas, pbs) from the clock
+generator. It falls after p1e and 2.4 to 3.2 ns ahead of p1 in the bank's last
+phi1, and rises with the bank select. The output gate opens later, at the bank
+select's fall in the gap. With that alone a y(n-1) term of about +150 Hz was left
+at ss_cold: releasing the top plate of resonator 2's tap on resonator 1 at p1e
+kicked resonator 1's output while its bank was still closed (the same alpha at
+half the clock rate, so not settling). That top plate is now released by p1t,
+p1 gated by the summing selects, which falls after them and still ahead of p1,
+so the tap keeps bottom-plate sampling. The ``res`` fit (same command, standard-Vt
+logic pmos) then gives:
+
+=========  =========  ========  ==============
+corner     alpha      beta      notch shift
+=========  =========  ========  ==============
+tt         +0.00069   -0.998    -99 Hz
+ss_cold    +0.00043   -0.998    -62 Hz
+ff_hot     +0.00074   -0.998    -107 Hz
+=========  =========  ========  ==============
+
+The row res_notch (within 0.4 kHz) is met. The clock testbench holds the order
+(rows clock_sum_lead, clock_sum_lag and clock_tap_lag). The remaining alpha of
+under 0.001 is thought to come from C2's own top-plate release and the summing
+switch's own charge injection; neither was moved.

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from umarel import loop, transient
+from umarel.constants import FS, SWING, TEST_AMPLITUDE, TONE_FREQUENCY, VREF
+from umarel.transient import WaveformError
+
+VDD = 1.8
+CYCLES = 270
+STEPS = 200
+
+
+def square(fraction, start, stop):
+    return ((fraction >= start) & (fraction < stop)).astype(float) * VDD
+
+
+def held(values, time, start):
+    """values[k] from start + k - 1 cycles to start + k cycles, in units of the clock period."""
+    index = np.clip(np.floor(time * FS - start).astype(int) + 1, 0, values.size - 1)
+    return values[index]
+
+
+def synthetic(taps, scale1=1.0, scale2=1.0):
+    """Waveforms of an ideal loop, timed as the mod bench's core: clock edge k at k periods."""
+    u = loop.tone(TEST_AMPLITUDE, TONE_FREQUENCY, CYCLES + 1)
+    run = loop.run(u, taps)
+    # state and decision held at edge k are the loop's values of step k - 1
+    y1 = np.concatenate(([0.0], run.y1[:-1])) * scale1
+    y2 = np.concatenate(([0.0], run.y2[:-1])) * scale2
+    v = np.concatenate(([1], run.v[:-1])).astype(float)
+
+    time = np.arange(CYCLES * STEPS) / (STEPS * FS)
+    fraction = (time * FS) % 1.0
+    vcm = VDD / 2
+    waves = {
+        "time": time,
+        "v(clk)": square(fraction, 0.0, 0.5),
+        "v(valid)": (time * FS > 3.2) * VDD,
+        "v(xip.xcore.p1e)": square(fraction, 0.52, 1.0) + square(fraction, 0.0, 0.003),
+        "v(xip.xcore.strobe)": square(fraction, 0.505, 0.95),
+        "v(xip.xcore.pa)": ((np.floor(time * FS - 0.005) % 2) == 0) * VDD,
+        "v(inp)": vcm + held(u * VREF / 2, time, 0.3),
+        "v(inn)": vcm - held(u * VREF / 2, time, 0.3),
+    }
+    waves["v(xip.xcore.pb)"] = VDD - waves["v(xip.xcore.pa)"]
+    for name, values, start in (("y1", y1, 0.4), ("y2", y2, 0.4)):
+        waves[f"v(xip.xcore.{name}p)"] = vcm + held(values * VREF / 2, time, start)
+        waves[f"v(xip.xcore.{name}n)"] = vcm - held(values * VREF / 2, time, start)
+    decision = held(v, time, 0.51)
+    waves["v(dout)"] = (decision > 0) * VDD
+    for name, values, start in (("dac1", v, 0.51), ("dac2", np.concatenate(([1.0], v[:-1])), 0.1)):
+        waves[f"v(xip.xcore.{name}p)"] = vcm + held(values * VREF / 2, time, start)
+        waves[f"v(xip.xcore.{name}n)"] = vcm - held(values * VREF / 2, time, start)
+    return waves, y2
+
+
+def figures(waves):
+    return transient.mod_figures(waves, VDD)[0]
+
+
+def test_ideal_loop_has_no_errors_and_its_own_taps(taps):
+    waves, _ = synthetic(taps)
+    result = figures(waves)
+    assert result["dac1_errors"] == 0
+    assert result["dac2_errors"] == 0
+    assert result["bank_slips"] == 0
+    assert result["decision_errors"] == 0
+    assert result["tone_error_db"] == pytest.approx(0.0, abs=1.0)
+    for name in ("r1_hold", "r1_alpha", "r1_a1", "r1_b1", "r2_hold", "r2_alpha", "r2_c", "r2_a2", "r2_b2"):
+        assert result[name] == pytest.approx(result[f"{name}_design"], abs=1e-3), name
+
+
+def test_dac2_carrying_the_newer_decision_is_counted(taps):
+    waves, _ = synthetic(taps)
+    time = waves["time"]
+    bits = np.where(transient.sample(time, waves["v(dout)"], np.arange(CYCLES) / FS - 2e-9) > VDD / 2, 1, -1)
+    # a cycle inside the window whose two last decisions differ
+    edge = next(k for k in range(120, 200) if bits[k] != bits[k - 1])
+    span = (time * FS > edge - 0.5) & (time * FS < edge + 0.1)
+    for side, sign in (("p", 1), ("n", -1)):
+        waves[f"v(xip.xcore.dac2{side})"][span] = VDD / 2 + sign * bits[edge] * VREF / 2
+    assert figures(waves)["dac2_errors"] == 1
+
+
+def test_bank_parity_slip_is_counted(taps):
+    waves, _ = synthetic(taps)
+    time = waves["time"]
+    # the parity slips once and then alternates again
+    span = time * FS > 150.1
+    waves["v(xip.xcore.pa)"][span] = VDD - waves["v(xip.xcore.pa)"][span]
+    waves["v(xip.xcore.pb)"][span] = VDD - waves["v(xip.xcore.pb)"][span]
+    assert figures(waves)["bank_slips"] == 1
+
+
+def test_flipped_decision_is_counted(taps):
+    waves, y2 = synthetic(taps)
+    edge = next(k for k in range(150, 200) if abs(y2[k]) * VREF > 0.01)
+    time = waves["time"]
+    span = (time * FS > edge - 0.48) & (time * FS < edge + 0.5)
+    waves["v(dout)"][span] = VDD - waves["v(dout)"][span]
+    assert figures(waves)["decision_errors"] == 1
+
+
+@pytest.mark.parametrize("scale1, scale2", [(1.0, 0.5), (0.5, 1.0)])
+def test_swing_takes_the_larger_resonator(taps, scale1, scale2):
+    waves, _ = synthetic(taps, scale1, scale2)
+    result = figures(waves)
+    assert result["swing_ratio"] == pytest.approx(max(result["swing1_ratio"], result["swing2_ratio"]))
+    assert result["swing1_ratio"] != pytest.approx(result["swing2_ratio"], rel=0.2)
+    larger = "swing1_ratio" if scale1 > scale2 else "swing2_ratio"
+    assert result["swing_ratio"] == result[larger]
+
+
+def test_missing_dac_vector_fails(taps):
+    waves, _ = synthetic(taps)
+    del waves["v(xip.xcore.dac2n)"]
+    with pytest.raises(WaveformError, match="dac2n"):
+        figures(waves)
+
+
+def test_phase_that_never_falls_fails(taps):
+    waves, _ = synthetic(taps)
+    waves["v(xip.xcore.p1e)"][:] = VDD
+    with pytest.raises(WaveformError, match="p1e"):
+        figures(waves)
