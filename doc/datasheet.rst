@@ -57,11 +57,27 @@ resonator 2. CI is 30 units and C2 is 60 units of a 6 um x 6 um cap_mim_m3_1
 (2.27 pF and 4.54 pF at tt). The ideal loop gives 75.6 dB at -6 dBFS with these
 units (``python3 -m umarel.coefficients --check``).
 
+Clock phases
+------------
+
+The clock generator makes phi2 while clk is high and phi1 in the rest of the
+cycle, with 4 to 10 ns of non-overlap, early phases phi1e and phi2e that fall 2.9
+to 4.4 ns ahead, the bank selects A and B, and the strobe after phi2 falls. Each
+bank also has a summing select. In the bank's last phi1 it falls after phi1e and
+2.3 to 3.0 ns before phi1, so the summing switch is open before any gate on the
+output side is released, and the bank's output gate opens after it. Anything that
+kicks the outputs then meets an open summing node, and no y(n-1) charge is
+handed to the next bank. One phase-gating block makes the bank-gated and CMFB
+phases for both resonators. The DAC holds the decision for resonator 2 in a
+latch that is open while phi2e is high, so its lines change early in phi2.
+
 Blocks
 ------
 
-Each figure names its bench; every run was
-``signoff sim signoff/umarel.toml BENCH --corner CORNER``.
+Each figure names its bench. The OTA, bias and comparator rows come from
+``signoff sim signoff/umarel.toml BENCH --corner CORNER``, the clock, DAC,
+power-down and notch rows from the CI run of the rebuilt logic
+(``signoff run signoff/umarel.toml -j 2``).
 
 .. list-table::
    :header-rows: 1
@@ -102,19 +118,24 @@ Each figure names its bench; every run was
      - 13.9
      - startup
    * - Non-overlap phi1 to phi2, shortest (ns)
-     - 7.0
-     - 10.4
-     - 5.4
+     - 6.2
+     - 9.6
+     - 4.8
      - clockgen_tb
    * - phi2 width (ns)
      - 268
-     - 264
-     - 269
+     - 265
+     - 270
      - clockgen_tb
    * - Early phase lead (ns)
-     - 3.2
-     - 4.1
-     - 2.5
+     - 3.6
+     - 4.4
+     - 2.9
+     - clockgen_tb
+   * - Summing select ahead of phi1's fall (ns)
+     - 2.8
+     - 3.0
+     - 2.3
      - clockgen_tb
    * - Comparator decision at 1 mV (ns)
      - 1.4
@@ -123,14 +144,19 @@ Each figure names its bench; every run was
      - comparator_tb
    * - DAC settling to 0.01 % (ns)
      - 20
-     - 27
-     - 16
+     - 25
+     - 15
      - dac_tb
    * - Power-down current, clock stopped (uA)
      -
      -
-     - 0.13
+     - 1.58
      - pd
+   * - Resonator 1 notch shift from its impulse response (Hz)
+     - -131
+     - -203
+     - -128
+     - res
 
 The bias current follows temperature, so the OTA current does too; the 180 uA an
 OTA of the budget holds at tt only. The OTA's gain at the full +-0.55 V swing drops

@@ -110,9 +110,8 @@ that run showed. A row is closed only when the named run has been made.
      - A 256-cycle whole-core run is about 600 devices and 140,000 steps, 10 to
        35 minutes a corner on one thread.
      - Budget of 10 minutes a corner for ``mod``; run times recorded.
-     - Missed: 270 cycles took about 50 minutes of CPU at each corner in the
-       CI run (``doc/failures/mod-run-time.rst``). The bench's limit was raised to
-       120 minutes; the logic's transistor count is the next lever.
+     - See D17: 629 s of CPU at tt, just over the budget
+       (``doc/failures/mod-run-time.rst``).
    * - D13
      - high
      - A fixed coupling of x CI from an OTA output to its own summing node
@@ -123,7 +122,56 @@ that run showed. A row is closed only when the named run has been made.
        fits the y(n-1) and y(n-2) coefficients of the transistor resonator
        from an impulse response, and the project's own row res_notch holds
        the resulting notch shift; the model takes both coefficients.
-     - ``res`` at every corner (own row res_notch). The case holds already
-       in the schematic: the fit gives a y(n-1) term of -0.012 to -0.025 and a
-       notch shift of +1.7 to +3.6 kHz, so the row is open
+     - ``res`` at every corner (own row res_notch). The case held in the
+       first circuit (+1.7 to +3.6 kHz), from the bank swap rather than from
+       wiring (D14). Met since the release order was repaired: -128 to
+       -203 Hz
        (``doc/failures/resonator-notch-shift.rst``).
+   * - D14
+     - high
+     - At the fall of phi1 the output-side gates kicked the OTA outputs while
+       the outgoing bank was still closed, and its summing switch froze that
+       charge for the next bank, a y(n-1) term of -0.012 to -0.025 (notch +1.7
+       to +3.6 kHz). The bank's output gate also opened before its summing
+       switch.
+     - Each bank's summing switch has its own select (pas, pbs) that falls
+       after p1e and 2.3 to 3.0 ns ahead of p1; the output gate opens at the
+       bank select's fall. Resonator 2's top plate on resonator 1 is released
+       by p1t, after the summing selects.
+     - ``res`` at every corner (row res_notch): -131 Hz tt, -203 Hz ss_cold,
+       -128 Hz ff_hot in the CI run. ``clockgen_tb`` holds the order (rows
+       clock_sum_lead, clock_sum_lag, clock_tap_lag). Closed.
+   * - D15
+     - high
+     - At ss_cold the input gate has about 0.1 V of overdrive at VCM, so its
+       R_on follows the signal and the third harmonic, which folds into the
+       band, reaches -47 dBc. The ``hd3`` bench cannot resolve -80 dBc.
+     - Bootstrapped input sampling switch in both resonators; ``hd3`` with
+       tight tolerances, the charge into a virtual ground and its floor shown
+       by a linear-resistor copy; an own row at every corner.
+     - Open. ``hd3`` at ss_cold gives -51.7 dBc with the present clock
+       generator (listed in ``signoff/pending`` as input_hd3).
+   * - D16
+     - medium
+     - Resonator 2's DAC sample sometimes carried v(n-1): the held decision
+       came from a kit flip-flop on p1b that, under the whole-IP step control,
+       also acted at the start of phi1. A copy of ``mod`` counted 4 such cycles
+       at tt and 41 at ff_hot, and the states peaked at 1.5 and 2.1 times the
+       scaled swing.
+     - The decision is held by a latch open while p2e is high, so dac2
+       changes early in phi2 and both edges give the same value. ``mod``
+       prints dac1_errors, dac2_errors, bank_slips, decision_errors and the
+       fitted taps of both resonators beside their design values.
+     - ``mod`` at every corner in the CI run: every count zero (rows loop_dac1
+       to loop_decisions), peaks 0.80 tt, 0.77 ss_cold, 0.78 ff_hot (rows
+       swing_typ, swing); ``dac_tb`` row dac_hold
+       (``doc/failures/dac2-wrong-edge.rst``). Closed.
+   * - D17
+     - medium
+     - ``mod`` took about 45 minutes of CPU a corner, two thirds of its 944
+       MOSFETs in logic, so a two-core CI would not finish.
+     - One phase-gating block for both resonators, logic built from own
+       two-device gates and latches, KLU in transient benches.
+     - 610 MOSFETs; ``mod`` at tt took 629 s of CPU (listed as mod_cpu, just
+       over the 10-minute budget). CI signs off with ``-j 2`` in 23 minutes
+       (``doc/failures/mod-run-time.rst``).

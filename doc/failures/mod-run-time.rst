@@ -27,8 +27,25 @@ Causes, each measured on the short run:
   showed it, with the three ``mod`` runs still busy after 54 minutes of CPU
   although their waveforms had been written at about 50.
 
-The whole run now takes about 10 s a cycle at tt, about 45 minutes, against the
-10 minutes of the plan's CPU budget. The budget is still missed: the logic
-(clock generator, DAC, local phase gating) is about two thirds of the 944 MOSFETs
-and sets the time points of every cycle. The bench's time limit was raised to
-120 minutes.
+After those steps the run took about 10 s a cycle at tt, about 45 minutes, and the
+logic (clock generator, DAC, local phase gating) was about two thirds of the 944
+MOSFETs. A 32-cycle copy of ``mod`` with ngspice's ``rusage`` showed where the time
+went: 258 accepted time points a cycle, 7.5 Newton iterations a time point, and
+three quarters of the time in device evaluation. KLU took the same copy from 220 s
+to 170 s. ``xtrtol`` of 5 and 7 cut the iterations by 28 % and 43 %, but 7 once let a
+comparator decision go wrong, so 3 is kept. Gear integration took more iterations,
+and a larger itl4 changed nothing.
+
+So the logic was rebuilt from fewer devices. One phase-gating block serves both
+resonators, the clock generator uses own two-device gates and three own latches in
+place of kit cells, and the DAC holds its decision in an own latch. The whole IP
+went from 954 to 610 MOSFETs, and every transient bench uses KLU. The full
+``mod`` run at tt (``/usr/bin/time signoff sim signoff/umarel.toml mod --corner
+tt``, on an otherwise busy 8-core machine) then took 629 s of user CPU, 10.5
+minutes, against the 10-minute budget. The budget is still missed by a little and
+stays listed as mod_cpu. The bench's limit is 40 minutes.
+
+The whole CI (``bash .ci/run`` in a clean clone, with ``signoff run
+signoff/umarel.toml -j 2``) took 23.2 minutes of wall time and 44.7 minutes of
+user CPU on an 8-core machine, the spec group 1348 s of it. With two jobs that
+is also about what a two-core machine needs.

@@ -35,15 +35,16 @@ at ss_cold: releasing the top plate of resonator 2's tap on resonator 1 at p1e
 kicked resonator 1's output while its bank was still closed (the same alpha at
 half the clock rate, so not settling). That top plate is now released by p1t,
 p1 gated by the summing selects, which falls after them and still ahead of p1,
-so the tap keeps bottom-plate sampling. The ``res`` fit (same command, standard-Vt
-logic pmos) then gives:
+so the tap keeps bottom-plate sampling. With the final logic (hvt pmos, see
+``logic-powerdown-leak.rst``) the ``res`` fit of the CI run (``signoff run
+signoff/umarel.toml -j 2`` in a clean clone) gives:
 
 =========  =========  ========  ==============
 corner     alpha      beta      notch shift
 =========  =========  ========  ==============
-tt         +0.00069   -0.998    -99 Hz
-ss_cold    +0.00043   -0.998    -62 Hz
-ff_hot     +0.00074   -0.998    -107 Hz
+tt         +0.00090   -0.998    -131 Hz
+ss_cold    +0.00140   -0.999    -203 Hz
+ff_hot     +0.00088   -0.998    -128 Hz
 =========  =========  ========  ==============
 
 The row res_notch (within 0.4 kHz) is met. The clock testbench holds the order

@@ -18,7 +18,8 @@ clock timing and a capacitor ratio error only changes its depth.
                  +-----|          dac          |<--| DOUT,   |
                        |  DOUT(n-1) / DOUT(n-2) |   | held    |
                        +-----------------------+   +---------+
-   clockgen: p1, p2, early phases, bank selects A/B, strobe     bias: beta multiplier
+   clockgen: p1, p2, early phases, bank and summing selects, strobe
+   phases: bank-gated and CMFB phases for both resonators        bias: beta multiplier
    wake (SystemVerilog): pd_in -> pd, rst, valid
 ```
 
@@ -30,19 +31,22 @@ that made it. The whole list of open rows is `signoff/pending`.
 
 | Figure | Limit | Value | Kind, run |
 |---|---|---|---|
-| Fitted tone minus input, 256 cycles, -6 dBFS | within 1 dB | +0.07 dB tt, +0.01 ss_cold, +0.14 ff_hot | schematic, `signoff run signoff/umarel.toml` (mod) |
-| Peak resonator state over its scaled swing | at most 1 | 1.25 tt, 1.46 ss_cold, 3.05 ff_hot, not met | schematic, same run |
-| Supply current while converting, tt | at most 0.5 mA | 0.364 mA | schematic, same run |
-| OTA DC gain, ss_cold | at least 60 dB | 69.3 dB | schematic, `signoff sim signoff/umarel.toml ota_ac --corner ss_cold` |
-| OTA phase margin, worse of phi1 and phi2 | at least 60 deg | 93.3 deg (ss_cold) | schematic, same run |
-| CMFB loop phase margin | at least 45 deg | 85.2 deg (ss_cold) | schematic, same run |
-| OTA settling to 0.05 %, ss_cold | at most 240 ns | 192 ns | schematic, `signoff sim signoff/umarel.toml ota_step --corner ss_cold` |
-| Power-down current, ff_hot, clock stopped | at most 5 uA | 0.13 uA | schematic, `signoff sim signoff/umarel.toml pd --corner ff_hot` |
-| Resonator 1 notch shift (own row) | within 0.4 kHz | +3.60 kHz (tt), not met | schematic, `signoff sim signoff/umarel.toml res --corner tt` |
-| Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | schematic, `signoff run signoff/umarel.toml` |
-| Output common mode at VALID | within 20 mV | 6.8 mV (ff_hot, worst) | schematic, same run |
-| Input branch HD3 at -6 dBFS, ss_cold | below -80 dBc | -47.3 dBc, not met | schematic, `signoff sim signoff/umarel.toml hd3 --corner ss_cold` |
+| Fitted tone minus input, 256 cycles, -6 dBFS | within 1 dB | -0.0001 dB tt, +0.006 ss_cold, -0.004 ff_hot | schematic, `signoff run signoff/umarel.toml -j 2` (mod) |
+| Peak resonator state over its scaled swing | at most 1 | 0.80 tt, 0.77 ss_cold, 0.78 ff_hot | schematic, same run |
+| DAC, bank and decision errors in the 256 cycles | 0 | 0 at every corner | schematic, same run |
+| Supply current while converting, tt | at most 0.5 mA | 0.366 mA | schematic, same run |
+| OTA DC gain, ss_cold | at least 60 dB | 69.3 dB | schematic, same run (ota_ac) |
+| OTA phase margin, worse of phi1 and phi2 | at least 60 deg | 89.8 deg (ff_hot, worst) | schematic, same run |
+| CMFB loop phase margin | at least 45 deg | 84.8 deg (ff_hot, worst) | schematic, same run |
+| OTA settling to 0.05 %, ss_cold | at most 240 ns | 192 ns | schematic, same run (ota_step) |
+| Power-down current, ff_hot, clock stopped | at most 5 uA | 1.58 uA | schematic, same run (pd) |
+| Resonator 1 notch shift (own row) | within 0.4 kHz | -131 Hz tt, -203 ss_cold, -128 ff_hot | schematic, same run (res) |
+| Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | schematic, same run (wake) |
+| Output common mode at VALID | within 20 mV | 0.59 mV (ff_hot, worst) | schematic, same run |
+| Input branch HD3 at -6 dBFS, ss_cold | below -80 dBc | -51.7 dBc, not met | schematic, `signoff sim signoff/umarel.toml hd3 --corner ss_cold` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
+| CPU time of mod at tt | at most 10 minutes | 629 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
+| Whole CI with `signoff run -j 2` | under 60 minutes | 23.2 minutes on 8 cores | `bash .ci/run` in a clean clone |
 
 The full table of the last sign-off run is written by `signoff run` to
 `build/signoff/umarel/spec/table.md`.
