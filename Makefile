@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # post scripts run as python3 from the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl typ test signoff coefficients clean
+.PHONY: all setup rtl typ test signoff coefficients corners mc layout core clean
 
 all: rtl setup
 
@@ -34,8 +34,43 @@ typ: rtl setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl setup
+signoff: rtl setup layout
+	$(SIGNOFF) run signoff/resonator1.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# resonator 1's leaves, drawn by klayout.db scripts; the array is capacitors only so far
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/ota.py
+	$(PYTHON_EXE) layout/res1_array.py
+
+# DRC, LVS and extraction of the drawn leaves
+core: layout
+	$(SIGNOFF) run signoff/resonator1.toml
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSS_CORNERS := ss_hot ff_hot_low ss_passive_low ff_passive_high
+CROSS_BENCHES := startup ota_step comparator_tb clockgen_tb dac_tb res hd3
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(BUILD)/corners/$(b)-$(c).log))
+
+corners: rtl setup $(CROSS_RUNS)
+	@grep -h '^row ' $(CROSS_RUNS) | sort | uniq
+
+$(BUILD)/corners/%.log:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		--samples 0 --out $(BUILD)/corners/$* > $@ 2>&1 || true
+
+# mismatch at typical: OTA and comparator offsets, resonator 1's notch and pole
+# radius per sample, then the whole IP with one sample
+SEED ?= 7
+MC_SAMPLES ?= 10
+
+mc: rtl setup
+	$(SIGNOFF) sim benches/mc.toml ota_ac comparator_mc res --corner tt --samples $(MC_SAMPLES) \
+		--seed $(SEED) -j 2 --out $(BUILD)/mc/blocks-$(SEED)
+	$(SIGNOFF) sim benches/mc.toml mod --corner tt --samples 1 --seed $(SEED) --out $(BUILD)/mc/mod-$(SEED)
 
 coefficients: setup
 	$(PYTHON) -m umarel.coefficients --write

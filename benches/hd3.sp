@@ -2,11 +2,12 @@ UMAREL input sampling branch, third harmonic of a -6 dBFS tone
 .include ../cells/sc_parts.spice
 .include ../cells/capacitors.spice
 
-* 256 samples, tone at bin 65 (462 kHz); its third harmonic folds to bin 61.
-* The summing node is a bench virtual ground at VCMI, so only the branch
-* (1 kohm source, lvt sampling switch, bottom-plate release) is measured.
-.param fs=1.82e6 T={1/fs} tclk0=20n ftone={65/256*fs} amp={0.25*vref}
-.param tstop={tclk0+262*T}
+* 64 samples, tone at bin 17 (483 kHz); its third harmonic folds to bin 13.
+* The tight tolerances cost about 5 s of CPU a cycle, so the record is kept short.
+* Each summing node is a 0 V source to VCMI, so the charge that the branch
+* delivers per cycle is the integral of that source's current.
+.param fs=1.82e6 T={1/fs} tclk0=20n ftone={17/64*fs} amp={0.25*vref}
+.param tstop={tclk0+70*T}
 
 Vdd vdd 0 {vdd}
 Vcm vcm_s 0 {vdd/2}
@@ -22,20 +23,39 @@ Rclk clk_s clk 50
 Vpd pd 0 0
 
 XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb pas pbs p1t strobe clockgen
-XBP inp botp topp vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
-XCP topp botp umarel_r1_in
-XBN inn botn topn vcmi vcm vcmi p1 p1b p1e p2 p2b p2e vdd 0 umarel_branch
-XCN topn botn umarel_r1_in
 Cstrobe strobe 0 20f
 
-.options klu
-.tran 5n {tstop}
-.save v(clk) v(botp) v(botn) v(p1e)
+* input branches as in resonator 2, around resonator 1's input capacitor
+XSP vdd 0 pd inp botp p1 p1b bootstrap
+XTP topp vcmi p1e 0 umarel_ns w=4
+XDP botp vcm p2 p2b vdd 0 umarel_tg wn=8 wp=8
+XUP topp sump p2e 0 umarel_ns w=4
+Cwbp botp 0 4f
+Cwtp topp 0 3f
+XCP topp botp umarel_r1_in
+Vsump sump vcmi 0
+
+XSN vdd 0 pd inn botn p1 p1b bootstrap
+XTN topn vcmi p1e 0 umarel_ns w=4
+XDN botn vcm p2 p2b vdd 0 umarel_tg wn=8 wp=8
+XUN topn sumn p2e 0 umarel_ns w=4
+Cwbn botn 0 4f
+Cwtn topn 0 3f
+XCN topn botn umarel_r1_in
+Vsumn sumn vcmi 0
+
+* A harmonic at -80 dBc of the delivered charge is about 20 uV on the sampled plate,
+* so the default tolerances and a 5 ns step are far too coarse.
+.options klu reltol=1e-5 vntol=1e-7 abstol=1e-14 chgtol=1e-16
+.tran 0.2n {tstop} 0 0.5n
+.save v(p1e) i(vsump) i(vsumn)
 .control
 run
+let charge = integ(i(vsump) - i(vsumn))
 set wr_singlescale
 set wr_vecnames
-wrdata hd3.txt v(clk) v(p1e) v(botp) v(botn)
+set numdgt=15
+wrdata hd3.txt v(p1e) charge
 * without quit, ngspice -b runs the deck's analysis a second time after the control block
 quit
 .endc

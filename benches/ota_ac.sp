@@ -158,6 +158,10 @@ save v(gop) v(gon) v(wop) v(won) vmop#branch vmon#branch v(vdd) v(xga.tail)
 op
 let headroom = v(vdd) - v(xga.tail)
 echo "tail_headroom_v = $&headroom"
+
+* input offset, from the DC servo of the open-loop gain rig
+let offset = (v(gop) - v(gon)) * 1000
+echo "offset_mv = $&offset"
 ac dec 40 10 1g
 
 * loop gains from the two injections, T = (Tv Ti - 1) / (Tv + Ti + 2)

@@ -57,21 +57,6 @@ XMQ0 ib pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.24
 XMQ1 vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMQ2 cmref pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ3 ctrl pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cwtail tail vss 10f
-Cwfoldp foldp vss 5f
-Cwfoldn foldn vss 5f
-Cwtopp topp vss 3f
-Cwtopn topn vss 3f
-Cwib ib vss 5f
-Cwpa pa vss 2f
-Cwvbpc vbpc vss 5f
-Cwvbnc vbnc vss 5f
-Cwcmref cmref vss 5f
-Cwnrep nrep vss 2f
-Cwoutp outp vss 10f
-Cwoutn outn vss 10f
 .ends ota_amp
 
 * Switched-capacitor CMFB. Cr is charged to vcm - cmref in p2 and shared with Cs in
@@ -115,15 +100,6 @@ XMHpN outp pd vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.2
 XMHpP outp pdb vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHnN outn pd vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHnP outn pdb vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads and MIM bottom plates
-Cwctrl ctrl vss 5f
-Cwrap rap vss 3f
-Cwrbp rbp vss 2f
-Cwcsp outp vss 3f
-Cwran ran vss 3f
-Cwrbn rbn vss 2f
-Cwcsn outn vss 3f
 .ends ota_cmfb
 
 .subckt ota vdd vss inp inn outp outn ib vcm p1 p1b p2 p2b pd
@@ -134,5 +110,4 @@ XMPD1 pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 
 XA vdd vss inp inn outp outn ib ctrl cmref pd pdb ota_amp
 XF vdd vss outp outn vcm ctrl cmref p1 p1b p2 p2b pd pdb ota_cmfb
-Cwpdb pdb vss 3f
 .ends ota

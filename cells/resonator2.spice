@@ -3,7 +3,7 @@
 
 * One side: out is this side's output, other the opposite output, sum the summing node
 .subckt umarel_r2_half out other sum sig first dac vcm vcmi p1 p1b p1e p2 p2b p2e p1t pa pab pb pbb pas pbs
-+ sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss
++ sa sab sea da dab dea sb sbb seb db dbb deb rst rstb pd vdd vss
 
 * integrating banks A and B
 XBA out cia_b cia_t sum pa pab pas vdd vss umarel_bank
@@ -25,9 +25,21 @@ XR1 first r1_b r1_t sum vcm vcmi p1 p1b p1t p2 p2b p2e vdd vss umarel_branch
 XC1 r1_t r1_b umarel_r2_r1
 
 * input with one cycle of delay: a pair that alternates with the banks
-XIA sig ina_b ina_t sum vcm vcmi sa sab sea da dab dea vdd vss umarel_branch
+* The sampling switch is bootstrapped because the input carries the in-band signal,
+* whose third harmonic folds onto f0. The other switches are those of umarel_branch.
+XIA vdd vss pd sig ina_b sa sab bootstrap
+XIA2 ina_t vcmi sea vss umarel_ns w=4
+XIA3 ina_b vcm da dab vdd vss umarel_tg wn=8 wp=8
+XIA4 ina_t sum dea vss umarel_ns w=4
+CIAb ina_b vss 4f
+CIAt ina_t vss 3f
 XJA ina_t ina_b umarel_r2_in
-XIB sig inb_b inb_t sum vcm vcmi sb sbb seb db dbb deb vdd vss umarel_branch
+XIB vdd vss pd sig inb_b sb sbb bootstrap
+XIB2 inb_t vcmi seb vss umarel_ns w=4
+XIB3 inb_b vcm db dbb vdd vss umarel_tg wn=8 wp=8
+XIB4 inb_t sum deb vss umarel_ns w=4
+CIBb inb_b vss 4f
+CIBt inb_t vss 3f
 XJB inb_t inb_b umarel_r2_in
 
 * DAC feed-in from DOUT held one more cycle
@@ -56,7 +68,7 @@ Cwo out vss 60f
 + sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rst rstb pd
 XOTA vdd vss sumn sump outp outn ib vcm c1 c1b c2 c2b pd ota
 XHP outp outn sump inp in1p dac2p vcm vcmi p1 p1b p1e p2 p2b p2e p1t pa pab pb pbb pas pbs
-+ sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss umarel_r2_half
++ sa sab sea da dab dea sb sbb seb db dbb deb rst rstb pd vdd vss umarel_r2_half
 XHN outn outp sumn inn in1n dac2n vcm vcmi p1 p1b p1e p2 p2b p2e p1t pa pab pb pbb pas pbs
-+ sa sab sea da dab dea sb sbb seb db dbb deb rst rstb vdd vss umarel_r2_half
++ sa sab sea da dab dea sb sbb seb db dbb deb rst rstb pd vdd vss umarel_r2_half
 .ends resonator2

@@ -149,8 +149,16 @@ that run showed. A row is closed only when the named run has been made.
      - Bootstrapped input sampling switch in both resonators; ``hd3`` with
        tight tolerances, the charge into a virtual ground and its floor shown
        by a linear-resistor copy; an own row at every corner.
-     - Open. ``hd3`` at ss_cold gives -51.7 dBc with the present clock
-       generator (listed in ``signoff/pending`` as input_hd3).
+     - Both resonators sample the input through the ``bootstrap`` cell (10
+       MOSFETs and a 200 fF boot capacitor, off with its capacitor charged in
+       power-down). ``hd3`` now integrates the charge into a 0 V virtual
+       ground at reltol 1e-5 with a 0.5 ns step ceiling: -139.2 dBc tt,
+       -136.4 ss_cold, -139.0 ff_hot (``signoff sim signoff/umarel.toml hd3
+       --corner X``), floor -160.6 dBc with a 187 ohm resistor, and the old
+       lvt gate -74.5 dBc at ss_cold in the same bench. Own row hd3_dbc at
+       every corner. The boosted gate reaches about 2.7 V, which has not been
+       checked against the kit's oxide ratings
+       (``doc/failures/input-branch-hd3.rst``).
    * - D16
      - medium
      - Resonator 2's DAC sample sometimes carried v(n-1): the held decision

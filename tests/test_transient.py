@@ -123,3 +123,32 @@ def test_phase_that_never_falls_fails(taps):
     waves["v(xip.xcore.p1e)"][:] = VDD
     with pytest.raises(WaveformError, match="p1e"):
         figures(waves)
+
+
+def ringing(alpha, beta, drive, cycles=48):
+    """Free response of y(n) = alpha y(n-1) + beta y(n-2) + drive, held as the res bench samples it."""
+    y = np.zeros(cycles)
+    y[0] = 0.3
+    for n in range(1, cycles):
+        y[n] = alpha * y[n - 1] + (beta * y[n - 2] if n > 1 else 0.0) + drive
+    time = np.arange(cycles * STEPS) / (STEPS * FS)
+    fraction = (time * FS) % 1.0
+    state = held(y, time, 0.5)
+    return {
+        "time": time,
+        "v(clk)": square(fraction, 0.0, 0.5),
+        "v(outp)": VDD / 2 + state / 2,
+        "v(outn)": VDD / 2 - state / 2,
+    }
+
+
+def test_impulse_fit_separates_offset_drive():
+    """An offset's constant drive leaves the fitted poles, and so the notch, where they are."""
+    alpha, beta = 0.0014, -0.998
+    expected = transient.impulse_figures(ringing(alpha, beta, 0.0), VDD, 2.5 / FS)
+    driven = transient.impulse_figures(ringing(alpha, beta, 0.0135), VDD, 2.5 / FS)
+    assert driven["alpha"] == pytest.approx(alpha, abs=1e-6)
+    assert driven["beta"] == pytest.approx(beta, abs=1e-6)
+    assert driven["drive_mv"] == pytest.approx(13.5, abs=1e-3)
+    assert driven["notch_shift_hz"] == pytest.approx(expected["notch_shift_hz"], abs=0.5)
+    assert driven["notch_shift_hz"] == pytest.approx(-alpha * FS / (4 * np.pi), rel=0.01)

@@ -77,6 +77,7 @@ EVEN_TOLERANCE = 1e-3
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 SPICE_PATH = REPOSITORY / "cells" / "capacitors.spice"
+ARRAY_PATH = REPOSITORY / "cells" / "res1_array.spice"
 JSON_PATH = REPOSITORY / "umarel" / "capacitor_units.json"
 
 # scaling runs: input amplitudes (0.5 is -6 dBFS), tone frequencies and phases, cycles per run
@@ -399,6 +400,116 @@ def spice_text(units: dict) -> str:
     return "\n".join(lines)
 
 
+# Resonator 1's switches and capacitors, flat so that the drawn cell's extraction
+# matches it device for device. The input sampling switch is left to the level above.
+
+ARRAY_PORTS = (
+    "vdd vss outp outn sump sumn inbp inbn dac1p dac1n vcm vcmi p1 p1b p1e p2 p2b p2e"
+    " pa pab pb pbb pas pbs sa sab sea da dab dea sb sbb seb db dbb deb rst rstb"
+)
+
+
+def mosfet(name, drain, gate, source, bulk, model, length, width):
+    junction = f"{width * 0.29:g}"
+    perimeter = f"{2 * (width + 0.29):g}"
+    return (
+        f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} L={length:g} W={width:g} nf=1"
+        f" ad={junction} as={junction} pd={perimeter} ps={perimeter}"
+    )
+
+
+def transmission_gate(name, a, b, on, onb, wn, wp):
+    return [
+        mosfet(f"{name}N", a, on, b, "vss", "nfet_01v8_lvt", 0.35, wn),
+        mosfet(f"{name}P", a, onb, b, "vdd", "pfet_01v8_lvt", 0.35, wp),
+    ]
+
+
+def vcmi_switch(name, a, b, on, width):
+    return [mosfet(name, a, on, b, "vss", "nfet_01v8", 0.15, width)]
+
+
+def unit_array(name, top, bottom, count):
+    return [f"X{name}{k} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W:g} l={UNIT_L:g}" for k in range(1, count + 1)]
+
+
+def feed_in(name, source, bottom, top, side, phases, wn=8, wp=8, wns=4):
+    """Switches of a feed-in branch (bottom plate driven, top plate on the summing side).
+
+    Without a source the sampling switch is left out.
+    """
+    sample_on, sample_onb, sample_early, dump_on, dump_onb, dump_early = phases
+    lines = []
+    if source:
+        lines += transmission_gate(f"{name}S1", source, bottom, sample_on, sample_onb, wn, wp)
+    lines += vcmi_switch(f"{name}S2", top, "vcmi", sample_early, wns)
+    lines += transmission_gate(f"{name}S3", bottom, "vcm", dump_on, dump_onb, wn, wp)
+    lines += vcmi_switch(f"{name}S4", top, f"sum{side}", dump_early, wns)
+    return lines
+
+
+def array_half(side: str, units: dict) -> list:
+    other = "n" if side == "p" else "p"
+    out, sum_node = f"out{side}", f"sum{side}"
+    tag = side.upper()
+
+    def node(name):
+        return f"{name}_{side}"
+
+    lines = [f"* side {side}: banks A and B"]
+    for bank, select, selectb, summing in (("A", "pa", "pab", "pas"), ("B", "pb", "pbb", "pbs")):
+        bottom, top = node(f"ci{bank.lower()}_b"), node(f"ci{bank.lower()}_t")
+        lines += transmission_gate(f"B{bank}{tag}S1", out, bottom, select, selectb, 12, 12)
+        lines += vcmi_switch(f"B{bank}{tag}S2", top, sum_node, summing, 8)
+        lines += unit_array(f"CI{bank}{tag}U", top, bottom, units["r1_ci"])
+
+    lines += ["", f"* side {side}: double-delay taps from out{other}, each returning -2 y(n-2)"]
+    taps = (("A", ("sa", "sab", "sea", "da", "dab", "dea")), ("B", ("sb", "sbb", "seb", "db", "dbb", "deb")))
+    for tap, phases in taps:
+        bottom, top = node(f"c2{tap.lower()}_b"), node(f"c2{tap.lower()}_t")
+        lines += feed_in(f"T{tap}{tag}", f"out{other}", bottom, top, side, phases, wn=20, wp=20, wns=12)
+        lines += unit_array(f"C2{tap}{tag}U", top, bottom, units["r1_c2"])
+
+    undelayed = ("p1", "p1b", "p1e", "p2", "p2b", "p2e")
+    lines += ["", f"* side {side}: input and DAC feed-ins"]
+    lines += feed_in(f"I{tag}", None, f"inb{side}", node("in_t"), side, undelayed)
+    lines += unit_array(f"CIN{tag}U", node("in_t"), f"inb{side}", units["r1_in"])
+    lines += feed_in(f"D{tag}", f"dac1{side}", node("da_b"), node("da_t"), side, undelayed)
+    lines += unit_array(f"CD{tag}U", node("da_t"), node("da_b"), units["r1_dac"])
+
+    lines += ["", f"* side {side}: reset to the common modes"]
+    lines += transmission_gate(f"R{tag}O", out, "vcm", "rst", "rstb", 4, 8)
+    lines += vcmi_switch(f"R{tag}S", sum_node, "vcmi", "rst", 2)
+
+    # MIM bottom plates at about 1.3 fF a unit, top plates 0.2 fF, and routing
+    lines += ["", f"* side {side}: estimated wire loads, until the drawn array's extraction replaces them"]
+    loads = (
+        (node("cia_b"), 43), (node("cib_b"), 43), (node("cia_t"), 3), (node("cib_t"), 3),
+        (node("c2a_b"), 82), (node("c2b_b"), 82), (node("c2a_t"), 3), (node("c2b_t"), 3),
+        (f"inb{side}", 24), (node("in_t"), 3), (node("da_b"), 24), (node("da_t"), 3),
+        (sum_node, 30), (out, 60),
+    )
+    lines += [f"CW{tag}{k} {net} vss {value}f" for k, (net, value) in enumerate(loads, 1)]
+    return lines
+
+
+def array_text(units: dict) -> str:
+    lines = [
+        "* Resonator 1 switches and capacitors, both sides",
+        "* Generated by `python3 -m umarel.coefficients --write`. Do not edit by hand.",
+        "* Sizes as in the switched-capacitor parts: lvt gates at L 0.35 um for signal levels,",
+        "* minimum-L NMOS on VCMI nodes, and 20 um taps for the 4.5 pF double-delay arrays.",
+        "",
+        f".subckt res1_array {ARRAY_PORTS}",
+    ]
+    for side in ("p", "n"):
+        lines += array_half(side, units)
+        lines.append("")
+    lines.append(".ends res1_array")
+    lines.append("")
+    return "\n".join(lines)
+
+
 def json_text(result: Design) -> str:
     def rounded(value):
         return round(float(value), 4)
@@ -453,7 +564,11 @@ def main(argv=None) -> int:
 
     result = design()
     print(report(result))
-    expected = {SPICE_PATH: spice_text(result.units), JSON_PATH: json_text(result)}
+    expected = {
+        SPICE_PATH: spice_text(result.units),
+        ARRAY_PATH: array_text(result.units),
+        JSON_PATH: json_text(result),
+    }
 
     if args.write:
         for path, text in expected.items():

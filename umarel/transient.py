@@ -206,9 +206,11 @@ def impulse_figures(waves, vdd, after):
     if np.abs(state).max() < 0.05:
         raise WaveformError("the impulse left no state in the resonator")
 
-    # y(n) = alpha y(n-1) + beta y(n-2), least squares over the free response
-    basis = np.column_stack([state[1:-1], state[:-2]])
-    (alpha, beta), *_ = np.linalg.lstsq(basis, state[2:], rcond=None)
+    # y(n) = alpha y(n-1) + beta y(n-2) + drive, least squares over the free response
+    # The constant takes the OTA's offset, which drives the resonator every cycle.
+    # Without it a 1 mV mismatch offset biased alpha by 0.01 (a 1.9 kHz error).
+    basis = np.column_stack([state[1:-1], state[:-2], np.ones(state.size - 2)])
+    (alpha, beta, drive), *_ = np.linalg.lstsq(basis, state[2:], rcond=None)
     if beta >= 0:
         raise WaveformError(f"beta = {beta:.4g}: the states do not ring as a resonator")
     # poles z = alpha/2 +- j sqrt(-beta - alpha^2/4); their angle away from pi/2 moves the notch
@@ -216,24 +218,28 @@ def impulse_figures(waves, vdd, after):
     return {
         "alpha": alpha,
         "beta": beta,
+        "drive_mv": drive * 1e3,
         "pole_radius": math.sqrt(-beta),
         "notch_shift_hz": (angle - math.pi / 2) / (2 * math.pi) * FS,
         "peak_v": np.abs(state).max(),
     }
 
 
-def branch_figures(waves, vdd, bins=256, tone_bin=65):
-    """Third harmonic of the charge that the input branch holds when its top plate is released."""
+def branch_figures(waves, vdd, bins=64, tone_bin=17):
+    """Third harmonic of the differential charge that the input branch delivers into the summing node."""
     time = vector(waves, "time")
     releases = falling_edges(time, vector(waves, "v(p1e)"), vdd / 2)
-    if releases.size < bins + 4:
-        raise WaveformError(f"only {releases.size} samples, {bins + 4} needed")
-    held = sample(time, differential(waves, "bot"), releases[4 : bins + 4])
-    spectrum = np.abs(np.fft.rfft(held - held.mean())) / bins
+    if releases.size < bins + 5:
+        raise WaveformError(f"only {releases.size} samples, {bins + 5} needed")
+
+    # each cycle's transfer lies between two top-plate releases
+    charge = sample(time, vector(waves, "charge"), releases[4 : bins + 5])
+    delivered = np.diff(charge)
+    spectrum = np.abs(np.fft.rfft(delivered - delivered.mean())) / bins
     harmonic = (3 * tone_bin) % bins
     harmonic = min(harmonic, bins - harmonic)
     return {
-        "tone_v": 2 * spectrum[tone_bin],
+        "tone_c": 2 * spectrum[tone_bin],
         "hd3_dbc": 20 * np.log10(spectrum[harmonic] / spectrum[tone_bin]),
     }
 

@@ -26,7 +26,8 @@ clock timing and a capacitor ratio error only changes its depth.
 ## Results
 
 Every figure below is from the transistor schematic (tagged schematic) unless it
-says model; nothing is extracted yet, because no layout is drawn. Each names the run
+says model or extracted. The OTA of resonator 1 is drawn, but the benches still
+simulate its schematic. Each names the run
 that made it. The whole list of open rows is `signoff/pending`.
 
 | Figure | Limit | Value | Kind, run |
@@ -41,9 +42,12 @@ that made it. The whole list of open rows is `signoff/pending`.
 | OTA settling to 0.05 %, ss_cold | at most 240 ns | 192 ns | schematic, same run (ota_step) |
 | Power-down current, ff_hot, clock stopped | at most 5 uA | 1.58 uA | schematic, same run (pd) |
 | Resonator 1 notch shift (own row) | within 0.4 kHz | -131 Hz tt, -203 ss_cold, -128 ff_hot | schematic, same run (res) |
+| Resonator 1 notch shift, three mismatch samples, tt | within 0.4 kHz | -145 to -135 Hz | schematic, `signoff sim signoff/umarel.toml res --corner tt` |
 | Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | schematic, same run (wake) |
 | Output common mode at VALID | within 20 mV | 0.59 mV (ff_hot, worst) | schematic, same run |
-| Input branch HD3 at -6 dBFS, ss_cold | below -80 dBc | -51.7 dBc, not met | schematic, `signoff sim signoff/umarel.toml hd3 --corner ss_cold` |
+| Input branch HD3 at -6 dBFS, bootstrapped switch | at most -80 dBc | -139.2 dBc tt, -136.4 ss_cold, -139.0 ff_hot | schematic, `signoff sim signoff/umarel.toml hd3 --corner X` |
+| Bias start-up, worse of a 100 us ramp and a 1 us step | at most 15 us | 1.01 us tt, 1.15 ss_cold, 1.00 ff_hot | schematic, `signoff sim signoff/umarel.toml startup --corner X` |
+| Drawn OTA: DRC, LVS, area | clean, matched | clean, matched, 14,870 um2 | extracted, `make core` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
 | CPU time of mod at tt | at most 10 minutes | 629 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
 | Whole CI with `signoff run -j 2` | under 60 minutes | 23.2 minutes on 8 cores | `bash .ci/run` in a clean clone |
@@ -66,4 +70,6 @@ make typ     # builds the sequencer and the Python environment, then runs the wh
 make test    # builds the Python environment and runs the tests
 ```
 
-`make signoff` runs the whole sign-off; `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off; `.ci/run` is what CI runs. `make core` draws
+resonator 1's leaves and checks them, `make corners` and `make mc SEED=7` run the
+crossings and the mismatch record of `doc/corners.rst`.
