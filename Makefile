@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # post scripts run as python3 from the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl typ test signoff coefficients corners mc layout core clean
+.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core clean
 
 all: rtl setup
 
@@ -28,22 +28,35 @@ $(BUILD)/rtl/wake.vvp: rtl/wake.sv
 	iverilog -g2012 -o $@ $<
 
 # whole modulator at typical, -6 dBFS 455 kHz tone through 1 kohm
-typ: rtl setup
+typ: rtl setup extract
 	$(SIGNOFF) sim $(CONFIG) mod --corner tt --out $(BUILD)/signoff/typ
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl setup layout
+signoff: rtl setup extract
 	$(SIGNOFF) run signoff/resonator1.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# resonator 1's leaves, drawn by klayout.db scripts; the array is capacitors only so far
+# resonator 1's leaves, drawn by klayout.db scripts
 PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := ota res1_array
 
 layout:
 	$(PYTHON_EXE) layout/ota.py
 	$(PYTHON_EXE) layout/res1_array.py
+
+# Magic's extraction with each device's fingers merged back into one instance,
+# which the benches simulate in a third less time than the finger-by-finger netlist
+extract: layout setup
+	$(SIGNOFF) extract signoff/resonator1.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		$(PYTHON) -m umarel.extraction build/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
+
+# picture of the drawn leaves for the docs
+render: layout
+	$(PYTHON_EXE) layout/render.py
 
 # DRC, LVS and extraction of the drawn leaves
 core: layout

@@ -92,15 +92,16 @@ NMOS = [
 ]
 
 # Input pair as 36 single fingers in ABBA order, a dummy at each end.
-# The dummies' gate, drain and source sit on vdd, so LVS drops them.
-PAIR = [("DUM", 1, 10, 1, "vdd", "vdd", "vdd", True)]
+# The dummies sit wholly on tail, their well's own net, so that no p+ diffusion
+# forward-biases against the well and LVS drops them as shorted.
+PAIR = [("DUM", 1, 10, 1, "tail", "tail", "tail", True)]
 for block in range(9):
     for side in "ABBA":
         if side == "A":
             PAIR.append(("MIP", 1, 10, 1, "foldn", "inp", "tail", True))
         else:
             PAIR.append(("MIN", 1, 10, 1, "foldp", "inn", "tail", True))
-PAIR.append(("DUM", 1, 10, 1, "vdd", "vdd", "vdd", True))
+PAIR.append(("DUM", 1, 10, 1, "tail", "tail", "tail", True))
 
 SD = 0.30           # diffusion between gates
 STUB = 0.8          # pitch of the vertical stubs

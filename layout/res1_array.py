@@ -1,32 +1,58 @@
-"""Resonator 1 capacitor array: common-centroid MIM units with a ring of dummies."""
-
-import sys
-from pathlib import Path
+#!/usr/bin/env python3
+"""Draws resonator 1's switch and capacitor leaf (cells/res1_array.spice) as build/gds/res1_array.gds."""
+import math
+import os
+import re
 
 import klayout.db as db
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-OUTPUT = REPOSITORY / "build" / "gds" / "res1_array.gds"
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
+}
 
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-MET4_LABEL = (71, 5)
-CAPM = (89, 44)
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("res1_array")
+layer = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
 
-# unit and pitch in um
+
+def snap(value):
+    return int(round(value / 0.005)) * 5
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.Box(snap(min(x0, x1)), snap(min(y0, y1)),
+                                          snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(start, stop, pitch=0.36, size=0.17):
+    # centres of a column of cuts that fits between start and stop
+    count = max(1, int((stop - start - size) / pitch) + 1)
+    middle = (start + stop) / 2
+    return [middle + (i - (count - 1) / 2) * pitch for i in range(count)]
+
+
+# Capacitor array
+
 UNIT = 6.0
-BOTTOM_MARGIN = 0.14
+PLATE = UNIT + 2 * 0.14
 PITCH = 8.0
-VIA = 0.2
-VIA_SPACE = 0.2
-VIA_MARGIN = 1.0
-STRAP = UNIT
-
-# units per side, as in the generated netlist
+GAP = PITCH - PLATE
 GROUPS = {"cia": 30, "cib": 30, "c2a": 60, "c2b": 60, "in": 15, "da": 15}
 ROWS, COLUMNS = 20, 21
+RIGHT = (COLUMNS + 2) * PITCH - GAP     # right edge of the dummy ring
+TRACK = 0.8
+SHIELDED = 0.65                         # track to shield in the array's channels
+CLEAR = 2.25                            # plate edge to the first channel track
 
 
 def assignment():
@@ -62,93 +88,347 @@ def assignment():
     return placed
 
 
-def draw_via_block(cell, layers, x, y, width, height):
-    """via3 grid inside (x, y, width, height)."""
-    step = VIA + VIA_SPACE
-    columns, rows = int((width + VIA_SPACE) / step), int((height + VIA_SPACE) / step)
-    left = x + (width - columns * step + VIA_SPACE) / 2
-    bottom = y + (height - rows * step + VIA_SPACE) / 2
-    for i in range(columns):
-        for j in range(rows):
-            vx, vy = left + i * step, bottom + j * step
-            cell.shapes(layers["via3"]).insert(db.DBox(vx, vy, vx + VIA, vy + VIA))
+def plates(group, side):
+    # (top plate, bottom plate) nets
+    bottom = f"inb{side}" if group == "in" else f"{group}_b_{side}"
+    return f"{group}_t_{side}", bottom
 
 
-def draw_dummy_ring(cell, layers):
-    """Join the dummies' bottom plates in met3 and their top plates in met4, both onto vss."""
-    plate = UNIT + 2 * BOTTOM_MARGIN
-    right, top = (COLUMNS + 1) * PITCH + plate, (ROWS + 1) * PITCH + plate
-    for box in (
-        db.DBox(0, 0, right, plate),
-        db.DBox(0, top - plate, right, top),
-        db.DBox(0, 0, plate, top),
-        db.DBox(right - plate, 0, right, top),
-    ):
-        cell.shapes(layers["met3"]).insert(box)
-
-    # met4 along the ring's centre line, with vias in the gaps between dummies
-    half, middle = STRAP / 2, plate / 2
-    for box in (
-        db.DBox(middle - half, middle - half, right - middle + half, middle + half),
-        db.DBox(middle - half, top - middle - half, right - middle + half, top - middle + half),
-        db.DBox(middle - half, middle - half, middle + half, top - middle + half),
-        db.DBox(right - middle - half, middle - half, right - middle + half, top - middle + half),
-    ):
-        cell.shapes(layers["met4"]).insert(box)
-    gap = PITCH - plate
-    for column in range(COLUMNS + 1):
-        x = column * PITCH + plate + VIA_MARGIN / 2
-        for y in (middle - half, top - middle - half):
-            draw_via_block(cell, layers, x, y, gap - VIA_MARGIN, STRAP)
-    cell.shapes(layers["met4_label"]).insert(db.DText("vss", db.DTrans(db.DPoint(middle, middle))))
+def unit(x, y):
+    # met3 bottom plate, capm, met4 over it and a via3 field
+    box("met3", x, y, x + PLATE, y + PLATE)
+    box("capm", x + 0.14, y + 0.14, x + 0.14 + UNIT, y + 0.14 + UNIT)
+    box("met4", x + 0.14, y + 0.14, x + 0.14 + UNIT, y + 0.14 + UNIT)
+    for i in range(10):
+        for j in range(10):
+            square("via3", x + 1.34 + i * 0.4, y + 1.34 + j * 0.4, 0.2)
 
 
-def draw_unit(cell, layers, x, y, net):
-    """One unit at lower-left (x, y): met3 bottom plate, capm top plate, via3 onto met4."""
-    cell.shapes(layers["met3"]).insert(db.DBox(x, y, x + UNIT + 2 * BOTTOM_MARGIN, y + UNIT + 2 * BOTTOM_MARGIN))
-    left, bottom = x + BOTTOM_MARGIN, y + BOTTOM_MARGIN
-    cell.shapes(layers["capm"]).insert(db.DBox(left, bottom, left + UNIT, bottom + UNIT))
-    cell.shapes(layers["met4"]).insert(db.DBox(left, bottom, left + UNIT, bottom + UNIT))
-    inner = UNIT - 2 * VIA_MARGIN
-    draw_via_block(cell, layers, left + VIA_MARGIN, bottom + VIA_MARGIN, inner, inner)
-    if net:
-        centre = db.DPoint(left + UNIT / 2, bottom + UNIT / 2)
-        cell.shapes(layers["met4_label"]).insert(db.DText(net, db.DTrans(centre)))
+placed = assignment()
+
+# Rows 2k and 2k+1 share the routing channel between them. Its tracks, from
+# the bottom: p bottom plates, p and n top plates, n bottom plates, in mirrored
+# order so that both sides see the same neighbours, with a vss shield from the
+# dummy ring beside every track. A slot stays empty where only the other side
+# has units on these rows. Without the shields, neighbouring tracks and trunks
+# coupled up to 180 fF between groups and moved the notch of the res bench by
+# about -4 kHz.
+channels = []
+for k in range(ROWS // 2):
+    present = {placed[(row, column)][0] for row in (2 * k, 2 * k + 1) for column in range(COLUMNS)}
+    groups = [group for group in GROUPS if group in present]
+    signals = ([plates(group, "p")[1] for group in groups] + [plates(group, "p")[0] for group in reversed(groups)]
+               + [plates(group, "n")[0] for group in groups] + [plates(group, "n")[1] for group in reversed(groups)])
+    nets = ["shield0"]
+    for i, net in enumerate(signals, 1):
+        nets += [net, f"shield{i}"]
+    channels.append(nets)
+
+row_y = {-1: 0.0}
+channel_y = {}
+for row in range(ROWS + 1):
+    gap = GAP
+    if row % 2 == 1 and row < ROWS:
+        nets = channels[row // 2]
+        gap = 2 * CLEAR + (len(nets) - 1) * SHIELDED + 0.3
+        base = row_y[row - 1] + PLATE + CLEAR + 0.15
+        channel_y[row // 2] = {net: base + i * SHIELDED for i, net in enumerate(nets)}
+    row_y[row] = row_y[row - 1] + PLATE + gap
+TOP = row_y[ROWS] + PLATE
 
 
-def main() -> int:
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("res1_array")
-    layers = {
-        "met3": layout.layer(*MET3),
-        "met3_label": layout.layer(*MET3_LABEL),
-        "via3": layout.layer(*VIA3),
-        "met4": layout.layer(*MET4),
-        "met4_label": layout.layer(*MET4_LABEL),
-        "capm": layout.layer(*CAPM),
-    }
+def column_x(column):
+    return (column + 1) * PITCH
 
-    # inner array inside one ring of dummies
-    placed = assignment()
-    for row in range(-1, ROWS + 1):
-        for column in range(-1, COLUMNS + 1):
-            x, y = (column + 1) * PITCH, (row + 1) * PITCH
-            if (row, column) in placed:
-                group, side = placed[(row, column)]
-                draw_unit(top, layers, x, y, f"{group}_t_{side}")
+
+# units and the dummy ring
+for row in range(-1, ROWS + 1):
+    for column in range(-1, COLUMNS + 1):
+        unit(column_x(column), row_y[row])
+
+for x0, y0, x1, y1 in ((0, 0, RIGHT, PLATE), (0, TOP - PLATE, RIGHT, TOP),
+                       (0, 0, PLATE, TOP), (RIGHT - PLATE, 0, RIGHT, TOP)):
+    box("met3", x0, y0, x1, y1)
+middle = PLATE / 2
+for x0, y0, x1, y1 in ((middle, middle, RIGHT - middle, middle), (middle, TOP - middle, RIGHT - middle, TOP - middle),
+                       (middle, middle, middle, TOP - middle), (RIGHT - middle, middle, RIGHT - middle, TOP - middle)):
+    box("met4", x0 - 3, y0 - 3, x1 + 3, y1 + 3)
+for column in range(COLUMNS + 1):
+    x = column_x(column) - GAP / 2
+    for y in (middle, TOP - middle):
+        for i in range(2):
+            for j in range(12):
+                square("via3", x - 0.2 + i * 0.4, y - 2.2 + j * 0.4, 0.2)
+
+# Each unit reaches its channel with two met2 jumpers: one from a met3 tab on
+# its bottom plate, one from a met3 landing under a met4 tab off its top plate.
+# Landings keep 1.3 um from every plate (capm.2b_a asks 1.2 um).
+reach = {}
+for (row, column), key in placed.items():
+    top_net, bottom_net = plates(*key)
+    tracks = channel_y[row // 2]
+    x = column_x(column)
+    if row % 2 == 0:
+        edge, direction, tab_x, landing_x = row_y[row] + PLATE, 1, x + PLATE - 0.9, x + PLATE - 2.3
+    else:
+        edge, direction, tab_x, landing_x = row_y[row], -1, x + 0.9, x + 2.3
+    box("met3", tab_x - 0.3, edge - direction * 0.1, tab_x + 0.3, edge + direction * 0.9)
+    box("met4", landing_x - 0.2, edge - direction * 0.5, landing_x + 0.2, edge + direction * 1.85)
+    landing = edge + direction * 1.575
+    square("met3", landing_x, landing, 0.55)
+    square("via3", landing_x, landing, 0.2)
+    for xj, yj, net in ((tab_x, edge + direction * 0.55, bottom_net), (landing_x, landing, top_net)):
+        yt = tracks[net]
+        square("via2", xj, yj, 0.2)
+        square("via2", xj, yt, 0.2)
+        box("met2", xj - 0.2, min(yj, yt) - 0.2, xj + 0.2, max(yj, yt) + 0.2)
+        low, high = reach.get((row // 2, net), (xj, xj))
+        reach[(row // 2, net)] = (min(low, xj), max(high, xj))
+
+# Tracks run to the side of their own half: p nets to the left, n nets to the
+# right. Past the ring's met3 they tunnel on met2 to a met4 trunk per net.
+TRUNKS = [plates(group, "{}")[level] for level in (0, 1) for group in GROUPS]
+trunk_x = {}
+for i, name in enumerate(TRUNKS):
+    trunk_x[name.format("p")] = -1.0 - 2 * SHIELDED * i
+    trunk_x[name.format("n")] = RIGHT + 1.0 + 2 * SHIELDED * i
+trunk_top = {}
+for k, tracks in channel_y.items():
+    for net, y in tracks.items():
+        if net.startswith("shield"):
+            box("met3", PLATE - 0.5, y - 0.15, RIGHT - PLATE + 0.5, y + 0.15)
+            continue
+        if (k, net) not in reach:
+            continue
+        low, high = reach[(k, net)]
+        end = PLATE + 0.62
+        if net.endswith("p"):
+            box("met3", end, y - 0.2, high + 0.3, y + 0.2)
+            via_x = end + 0.2
+        else:
+            box("met3", low - 0.3, y - 0.2, RIGHT - end, y + 0.2)
+            via_x = RIGHT - end - 0.2
+        xt = trunk_x[net]
+        square("via2", via_x, y, 0.2)
+        box("met2", min(via_x, xt) - 0.2, y - 0.2, max(via_x, xt) + 0.2, y + 0.2)
+        square("via2", xt, y, 0.2)
+        square("met3", xt, y, 0.55)
+        square("via3", xt, y, 0.2)
+        trunk_top[net] = max(trunk_top.get(net, y), y)
+
+
+# met4 shields between the trunks, hung from the ring's top strap
+outer = 1.0 + SHIELDED + 2 * SHIELDED * (len(TRUNKS) - 1)
+shield_bottom = -3.0
+for x0, x1 in ((-outer - 0.5, middle), (RIGHT - middle, RIGHT + outer + 0.5)):
+    box("met4", x0, TOP - middle - 3, x1, TOP - middle + 3)
+for i in range(len(TRUNKS)):
+    offset = 1.0 + SHIELDED + 2 * SHIELDED * i
+    for x in (-offset, RIGHT + offset):
+        box("met4", x - 0.15, shield_bottom, x + 0.15, TOP - middle)
+
+
+# Switches
+
+# schematic devices, p side first and n side in the same order
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np])fet_01v8(_lvt)? L=(\S+) W=(\S+)", re.M)
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "res1_array.spice")
+with open(SCHEMATIC) as netlist:
+    devices = DEVICE.findall(netlist.read())
+half = len(devices) // 2
+
+
+def other_side(net):
+    for p_net, n_net in (("outp", "outn"), ("sump", "sumn"), ("inbp", "inbn"), ("dac1p", "dac1n")):
+        if net in (p_net, n_net):
+            return n_net if net == p_net else p_net
+    if net[-2:] in ("_p", "_n"):
+        return net[:-1] + ("n" if net[-1] == "p" else "p")
+    return net
+
+
+assert len(devices) == 62
+for p_device, n_device in zip(devices[:half], devices[half:]):
+    assert [other_side(net) for net in p_device[1:5]] == list(n_device[1:5]) and p_device[5:] == n_device[5:]
+
+SD = 0.30           # diffusion between gates
+FINGER = 4.0        # widest finger
+stubs = []          # (x, y, net, layer of the stub)
+
+
+def via_stack(x, y, upto):
+    # met1 up to met2 (and met3, met4 for stubs that run on met4)
+    square("via1", x, y, 0.15)
+    box("met2", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
+    if upto == "met4":
+        square("via2", x, y, 0.2)
+        square("met3", x, y, 0.5)
+        square("via3", x, y, 0.2)
+
+
+def fet(x0, base, flip, L, width, fingers, nets, pmos, lvt):
+    """One device with vertical fingers. The local y axis points away from the
+    channel; flip mirrors it for the NMOS row. Returns the right edge."""
+    def Y(y):
+        return base - y if flip else base + y
+
+    def b(name, xa, ya, xb, yb):
+        box(name, xa, Y(ya), xb, Y(yb))
+
+    drain, gate, source = nets
+    stub_layer = "met4" if flip else "met2"
+    total = fingers * L + (fingers + 1) * SD
+    b("diff", x0, 0, x0 + total, width)
+    b("psdm" if pmos else "nsdm", x0 - 0.125, -0.125, x0 + total + 0.125, width + 0.125)
+    if lvt:
+        b("lvtn", x0 - 0.18, -0.18, x0 + total + 0.18, width + 0.18)
+
+    # fingers and gate bar
+    first = x0 + SD
+    last = x0 + SD + (fingers - 1) * (L + SD) + L
+    for i in range(fingers):
+        xf = x0 + SD + i * (L + SD)
+        b("poly", xf, -0.62, xf + L, width + 0.13)
+        b("licon", xf + L / 2 - 0.085, -0.52, xf + L / 2 + 0.085, -0.35)
+    b("poly", first - 0.1, -0.62, last + 0.1, -0.25)
+    b("npc", first - 0.2, -0.62, last + 0.2, -0.25)
+    xg = x0 - 0.5
+    b("li", xg - 0.085, -0.52, last - L / 2 + 0.085 + 0.08, -0.35)
+    b("mcon", xg - 0.085, -0.52, xg + 0.085, -0.35)
+    b("met1", xg - 0.2, -0.635, xg + 0.2, -0.235)
+    gate_y = -0.435
+
+    # source and drain strips
+    contacts = cuts(0.12, width - 0.12)
+    xd = x0 + 0.3
+    xs = x0 + 1.1
+    for i in range(fingers + 1):
+        xc = x0 + SD / 2 + i * (L + SD)
+        for yc in contacts:
+            b("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+            b("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+        b("li", xc - 0.085, contacts[0] - 0.185, xc + 0.085, contacts[-1] + 0.185)
+        if i % 2 == 0:
+            b("met1", xc - 0.115, -1.25, xc + 0.115, contacts[-1] + 0.145)
+        else:
+            b("met1", xc - 0.115, contacts[0] - 0.145, xc + 0.115, width + 0.75)
+    strips = [x0 + SD / 2 + i * (L + SD) for i in range(fingers + 1)]
+    drains = strips[1::2]
+    sources = strips[0::2]
+    b("met1", min(sources[0], xs) - 0.115, -1.25, max(sources[-1], xs) + 0.2, -0.85)
+    b("met1", min(drains[0], xd) - 0.2, width + 0.35, max(drains[-1], xd) + 0.115, width + 0.75)
+
+    for x, y, net in ((xg, gate_y, gate), (xd, width + 0.55, drain), (xs, -1.05, source)):
+        via_stack(x, Y(y), stub_layer)
+        stubs.append((x, Y(y), net, stub_layer))
+    return max(x0 + total + 0.125, xs + 0.25)
+
+
+def draw_row(pmos, base, flip):
+    """The row's p-side devices from the left, and the n side's at mirrored places."""
+    def Y(y):
+        return base - y if flip else base + y
+
+    x = 2.5
+    for first, side in ((True, devices[:half]), (False, devices[half:])):
+        spans = []
+        for name, drain, gate, source, bulk, kind, lvt, length, width in side:
+            if (kind == "p") != pmos:
+                continue
+            fingers = math.ceil(float(width) / FINGER - 1e-9)
+            args = (float(length), float(width) / fingers, fingers, (drain, gate, source), pmos, bool(lvt))
+            if first:
+                right = fet(x, base, flip, *args)
+                spans.append((x, right))
+                x = right + 1.6
             else:
-                draw_unit(top, layers, x, y, None)
-    draw_dummy_ring(top, layers)
+                _, right = mirrored.pop(0)
+                fet(RIGHT - right, base, flip, *args)
+        mirrored = spans
+    assert x < RIGHT / 2 - 1.0
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    counts = {}
-    for group, side in placed.values():
-        counts[f"{group}_{side}"] = counts.get(f"{group}_{side}", 0) + 1
-    print(" ".join(f"{name}={count}" for name, count in sorted(counts.items())))
-    return 0
+    # tap strip and rail, tied at both ends
+    ty = FINGER + 1.3
+    start, end = 0.8, RIGHT - 0.8
+    box("tap", start, Y(ty), end, Y(ty + 0.5))
+    box("nsdm" if pmos else "psdm", start - 0.125, Y(ty - 0.125), end + 0.125, Y(ty + 0.625))
+    for xc in cuts(start + 0.1, end - 0.1):
+        square("licon", xc, Y(ty + 0.25), 0.17)
+        square("mcon", xc, Y(ty + 0.25), 0.17)
+    box("li", start, Y(ty + 0.065), end, Y(ty + 0.435))
+    box("met1", start, Y(ty + 0.05), end, Y(ty + 0.45))
+    for xr in (start + 0.3, end - 0.3):
+        via_stack(xr, Y(ty + 0.25), "met4" if flip else "met2")
+        stubs.append((xr, Y(ty + 0.25), "vdd" if pmos else "vss", "met4" if flip else "met2"))
+    if pmos:
+        box("nwell", start - 0.3, Y(-0.6), end + 0.3, Y(ty + 0.8))
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+# channel of met3 tracks between the switch rows; "{}" nets take p on the left, n on the right
+SIDED = []
+for name in ["sum{}"] + TRUNKS + ["dac1{}"]:
+    SIDED += [f"shield{len(SIDED)}", name]
+SIDED.append(f"shield{len(SIDED)}")
+SHARED = ["outp", "outn", "vcm", "vcmi", "pa", "pab", "pb", "pbb", "pas", "pbs",
+          "sa", "sab", "sea", "da", "dab", "dea", "sb", "sbb", "seb", "db", "dbb", "deb",
+          "p1", "p1b", "p1e", "p2", "p2b", "p2e", "rst", "rstb", "vdd", "vss"]
+channel_top = -3.0 - (FINGER + 2.1) - 2.4
+track_y = {}
+for i, name in enumerate(SIDED + SHARED):
+    for side in "pn":
+        track_y[name.format(side)] = channel_top - 0.2 - i * TRACK
+channel_bottom = channel_top - 0.4 - (len(SIDED + SHARED) - 1) * TRACK
+
+draw_row(True, channel_top + 2.4, False)
+draw_row(False, channel_bottom - 2.4, True)
+
+# trunks down from the array, and the dummy ring onto vss
+for net, y in trunk_top.items():
+    stubs.append((trunk_x[net], y, net, "met4"))
+stubs.append((RIGHT / 2, middle, "vss", "met4"))
+
+# shields along the sided tracks, tied where the ring's vss stub crosses them
+left_edge = -outer - 1.0
+right_edge = RIGHT + outer + 1.0
+for name in SIDED:
+    if name.startswith("shield"):
+        y = track_y[name.format("p")]
+        box("met3", left_edge, y - 0.2, right_edge, y + 0.2)
+        square("via3", RIGHT / 2, y, 0.2)
+
+# stubs down or up to their tracks, then the tracks
+span = {}
+for x, y, net, stub_layer in stubs:
+    yt = track_y[net]
+    toward = 0.2 if yt > y else -0.2
+    if stub_layer == "met2":
+        box("met2", x - 0.16, y - toward, x + 0.16, yt + toward)
+        square("via2", x, yt, 0.2)
+    else:
+        box("met4", x - 0.2, y - toward, x + 0.2, yt + toward)
+        square("via3", x, yt, 0.2)
+    low, high = span.get(net, (x, x))
+    span[net] = (min(low, x), max(high, x))
+
+# ports at the cell's side edges: n-side nets on the right, the rest on the left
+PORTS = ("vdd vss outp outn sump sumn inbp inbn dac1p dac1n vcm vcmi p1 p1b p1e p2 p2b p2e"
+         " pa pab pb pbb pas pbs sa sab sea da dab dea sb sbb seb db dbb deb rst rstb").split()
+for net, (low, high) in span.items():
+    yt = track_y[net]
+    if net in PORTS:
+        if net in ("sumn", "inbn", "dac1n"):
+            high = right_edge
+            end = high - 0.35
+        else:
+            low = left_edge
+            end = low + 0.35
+        box("met3_pin", end - 0.35, yt - 0.2, end + 0.35, yt + 0.2)
+        for name in ("met3_label", "met3_pin"):
+            top.shapes(layer[name]).insert(db.Text(net, db.Trans(snap(end), snap(yt))))
+    box("met3", low - 0.35, yt - 0.2, high + 0.35, yt + 0.2)
+assert set(PORTS) <= set(span), set(PORTS) - set(span)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/res1_array.gds")
+bounds = top.dbbox()
+print(f"res1_array: {len(devices)} switches, {len(placed)} units, {bounds.width():.1f} x {bounds.height():.1f} um")

@@ -481,15 +481,6 @@ def array_half(side: str, units: dict) -> list:
     lines += transmission_gate(f"R{tag}O", out, "vcm", "rst", "rstb", 4, 8)
     lines += vcmi_switch(f"R{tag}S", sum_node, "vcmi", "rst", 2)
 
-    # MIM bottom plates at about 1.3 fF a unit, top plates 0.2 fF, and routing
-    lines += ["", f"* side {side}: estimated wire loads, until the drawn array's extraction replaces them"]
-    loads = (
-        (node("cia_b"), 43), (node("cib_b"), 43), (node("cia_t"), 3), (node("cib_t"), 3),
-        (node("c2a_b"), 82), (node("c2b_b"), 82), (node("c2a_t"), 3), (node("c2b_t"), 3),
-        (f"inb{side}", 24), (node("in_t"), 3), (node("da_b"), 24), (node("da_t"), 3),
-        (sum_node, 30), (out, 60),
-    )
-    lines += [f"CW{tag}{k} {net} vss {value}f" for k, (net, value) in enumerate(loads, 1)]
     return lines
 
 
