@@ -13,9 +13,10 @@ rstb stb_src stb_in 200
 xstb1 stb_in 0 0 vdd vdd stb_n sky130_fd_sc_hd__inv_1
 xstb2 stb_n 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2
 
-* +-1 mV for 8 cycles, alternating, then a staircase from -4 mV in 0.25 mV steps
-vinp inp_src 0 pwl(0 {vdd/2} {start+0*period+100n} {vdd/2+0e-3} {start+0*period+101n} {vdd/2+0.5e-3} {start+1*period+100n} {vdd/2+0.5e-3} {start+1*period+101n} {vdd/2-0.5e-3} {start+2*period+100n} {vdd/2-0.5e-3} {start+2*period+101n} {vdd/2+0.5e-3} {start+3*period+100n} {vdd/2+0.5e-3} {start+3*period+101n} {vdd/2-0.5e-3} {start+4*period+100n} {vdd/2-0.5e-3} {start+4*period+101n} {vdd/2+0.5e-3} {start+5*period+100n} {vdd/2+0.5e-3} {start+5*period+101n} {vdd/2-0.5e-3} {start+6*period+100n} {vdd/2-0.5e-3} {start+6*period+101n} {vdd/2+0.5e-3} {start+7*period+100n} {vdd/2+0.5e-3} {start+7*period+101n} {vdd/2-0.5e-3} {start+8*period+100n} {vdd/2-0.5e-3} {start+8*period+101n} {vdd/2-2e-3} {start+9*period+100n} {vdd/2-2e-3} {start+9*period+101n} {vdd/2-1.875e-3} {start+10*period+100n} {vdd/2-1.875e-3} {start+10*period+101n} {vdd/2-1.75e-3} {start+11*period+100n} {vdd/2-1.75e-3} {start+11*period+101n} {vdd/2-1.625e-3} {start+12*period+100n} {vdd/2-1.625e-3} {start+12*period+101n} {vdd/2-1.5e-3} {start+13*period+100n} {vdd/2-1.5e-3} {start+13*period+101n} {vdd/2-1.375e-3} {start+14*period+100n} {vdd/2-1.375e-3} {start+14*period+101n} {vdd/2-1.25e-3} {start+15*period+100n} {vdd/2-1.25e-3} {start+15*period+101n} {vdd/2-1.125e-3} {start+16*period+100n} {vdd/2-1.125e-3} {start+16*period+101n} {vdd/2-1e-3} {start+17*period+100n} {vdd/2-1e-3} {start+17*period+101n} {vdd/2-0.875e-3} {start+18*period+100n} {vdd/2-0.875e-3} {start+18*period+101n} {vdd/2-0.75e-3} {start+19*period+100n} {vdd/2-0.75e-3} {start+19*period+101n} {vdd/2-0.625e-3} {start+20*period+100n} {vdd/2-0.625e-3} {start+20*period+101n} {vdd/2-0.5e-3} {start+21*period+100n} {vdd/2-0.5e-3} {start+21*period+101n} {vdd/2-0.375e-3} {start+22*period+100n} {vdd/2-0.375e-3} {start+22*period+101n} {vdd/2-0.25e-3} {start+23*period+100n} {vdd/2-0.25e-3} {start+23*period+101n} {vdd/2-0.125e-3} {start+24*period+100n} {vdd/2-0.125e-3} {start+24*period+101n} {vdd/2+0e-3} {start+25*period+100n} {vdd/2+0e-3} {start+25*period+101n} {vdd/2+0.125e-3} {start+26*period+100n} {vdd/2+0.125e-3} {start+26*period+101n} {vdd/2+0.25e-3} {start+27*period+100n} {vdd/2+0.25e-3} {start+27*period+101n} {vdd/2+0.375e-3} {start+28*period+100n} {vdd/2+0.375e-3} {start+28*period+101n} {vdd/2+0.5e-3} {start+29*period+100n} {vdd/2+0.5e-3} {start+29*period+101n} {vdd/2+0.625e-3} {start+30*period+100n} {vdd/2+0.625e-3} {start+30*period+101n} {vdd/2+0.75e-3} {start+31*period+100n} {vdd/2+0.75e-3} {start+31*period+101n} {vdd/2+0.875e-3} {start+32*period+100n} {vdd/2+0.875e-3} {start+32*period+101n} {vdd/2+1e-3} {start+33*period+100n} {vdd/2+1e-3} {start+33*period+101n} {vdd/2+1.125e-3} {start+34*period+100n} {vdd/2+1.125e-3} {start+34*period+101n} {vdd/2+1.25e-3} {start+35*period+100n} {vdd/2+1.25e-3} {start+35*period+101n} {vdd/2+1.375e-3} {start+36*period+100n} {vdd/2+1.375e-3} {start+36*period+101n} {vdd/2+1.5e-3} {start+37*period+100n} {vdd/2+1.5e-3} {start+37*period+101n} {vdd/2+1.625e-3} {start+38*period+100n} {vdd/2+1.625e-3} {start+38*period+101n} {vdd/2+1.75e-3} {start+39*period+100n} {vdd/2+1.75e-3} {start+39*period+101n} {vdd/2+1.875e-3} {start+40*period+100n} {vdd/2+1.875e-3} {start+40*period+101n} {vdd/2+2e-3})
-vinn inn_src 0 pwl(0 {vdd/2} {start+0*period+100n} {vdd/2-0e-3} {start+0*period+101n} {vdd/2-0.5e-3} {start+1*period+100n} {vdd/2-0.5e-3} {start+1*period+101n} {vdd/2+0.5e-3} {start+2*period+100n} {vdd/2+0.5e-3} {start+2*period+101n} {vdd/2-0.5e-3} {start+3*period+100n} {vdd/2-0.5e-3} {start+3*period+101n} {vdd/2+0.5e-3} {start+4*period+100n} {vdd/2+0.5e-3} {start+4*period+101n} {vdd/2-0.5e-3} {start+5*period+100n} {vdd/2-0.5e-3} {start+5*period+101n} {vdd/2+0.5e-3} {start+6*period+100n} {vdd/2+0.5e-3} {start+6*period+101n} {vdd/2-0.5e-3} {start+7*period+100n} {vdd/2-0.5e-3} {start+7*period+101n} {vdd/2+0.5e-3} {start+8*period+100n} {vdd/2+0.5e-3} {start+8*period+101n} {vdd/2+2e-3} {start+9*period+100n} {vdd/2+2e-3} {start+9*period+101n} {vdd/2+1.875e-3} {start+10*period+100n} {vdd/2+1.875e-3} {start+10*period+101n} {vdd/2+1.75e-3} {start+11*period+100n} {vdd/2+1.75e-3} {start+11*period+101n} {vdd/2+1.625e-3} {start+12*period+100n} {vdd/2+1.625e-3} {start+12*period+101n} {vdd/2+1.5e-3} {start+13*period+100n} {vdd/2+1.5e-3} {start+13*period+101n} {vdd/2+1.375e-3} {start+14*period+100n} {vdd/2+1.375e-3} {start+14*period+101n} {vdd/2+1.25e-3} {start+15*period+100n} {vdd/2+1.25e-3} {start+15*period+101n} {vdd/2+1.125e-3} {start+16*period+100n} {vdd/2+1.125e-3} {start+16*period+101n} {vdd/2+1e-3} {start+17*period+100n} {vdd/2+1e-3} {start+17*period+101n} {vdd/2+0.875e-3} {start+18*period+100n} {vdd/2+0.875e-3} {start+18*period+101n} {vdd/2+0.75e-3} {start+19*period+100n} {vdd/2+0.75e-3} {start+19*period+101n} {vdd/2+0.625e-3} {start+20*period+100n} {vdd/2+0.625e-3} {start+20*period+101n} {vdd/2+0.5e-3} {start+21*period+100n} {vdd/2+0.5e-3} {start+21*period+101n} {vdd/2+0.375e-3} {start+22*period+100n} {vdd/2+0.375e-3} {start+22*period+101n} {vdd/2+0.25e-3} {start+23*period+100n} {vdd/2+0.25e-3} {start+23*period+101n} {vdd/2+0.125e-3} {start+24*period+100n} {vdd/2+0.125e-3} {start+24*period+101n} {vdd/2-0e-3} {start+25*period+100n} {vdd/2-0e-3} {start+25*period+101n} {vdd/2-0.125e-3} {start+26*period+100n} {vdd/2-0.125e-3} {start+26*period+101n} {vdd/2-0.25e-3} {start+27*period+100n} {vdd/2-0.25e-3} {start+27*period+101n} {vdd/2-0.375e-3} {start+28*period+100n} {vdd/2-0.375e-3} {start+28*period+101n} {vdd/2-0.5e-3} {start+29*period+100n} {vdd/2-0.5e-3} {start+29*period+101n} {vdd/2-0.625e-3} {start+30*period+100n} {vdd/2-0.625e-3} {start+30*period+101n} {vdd/2-0.75e-3} {start+31*period+100n} {vdd/2-0.75e-3} {start+31*period+101n} {vdd/2-0.875e-3} {start+32*period+100n} {vdd/2-0.875e-3} {start+32*period+101n} {vdd/2-1e-3} {start+33*period+100n} {vdd/2-1e-3} {start+33*period+101n} {vdd/2-1.125e-3} {start+34*period+100n} {vdd/2-1.125e-3} {start+34*period+101n} {vdd/2-1.25e-3} {start+35*period+100n} {vdd/2-1.25e-3} {start+35*period+101n} {vdd/2-1.375e-3} {start+36*period+100n} {vdd/2-1.375e-3} {start+36*period+101n} {vdd/2-1.5e-3} {start+37*period+100n} {vdd/2-1.5e-3} {start+37*period+101n} {vdd/2-1.625e-3} {start+38*period+100n} {vdd/2-1.625e-3} {start+38*period+101n} {vdd/2-1.75e-3} {start+39*period+100n} {vdd/2-1.75e-3} {start+39*period+101n} {vdd/2-1.875e-3} {start+40*period+100n} {vdd/2-1.875e-3} {start+40*period+101n} {vdd/2-2e-3})
+* +-1 mV for 8 cycles, alternating, then a staircase from -12 mV in 0.5 mV steps,
+* wide enough for the offset of a mismatch sample
+vinp inp_src 0 pwl(0 {vdd/2} {start+0*period+100n} {vdd/2+0e-3} {start+0*period+101n} {vdd/2+0.5e-3} {start+1*period+100n} {vdd/2+0.5e-3} {start+1*period+101n} {vdd/2-0.5e-3} {start+2*period+100n} {vdd/2-0.5e-3} {start+2*period+101n} {vdd/2+0.5e-3} {start+3*period+100n} {vdd/2+0.5e-3} {start+3*period+101n} {vdd/2-0.5e-3} {start+4*period+100n} {vdd/2-0.5e-3} {start+4*period+101n} {vdd/2+0.5e-3} {start+5*period+100n} {vdd/2+0.5e-3} {start+5*period+101n} {vdd/2-0.5e-3} {start+6*period+100n} {vdd/2-0.5e-3} {start+6*period+101n} {vdd/2+0.5e-3} {start+7*period+100n} {vdd/2+0.5e-3} {start+7*period+101n} {vdd/2-0.5e-3} {start+8*period+100n} {vdd/2-0.5e-3} {start+8*period+101n} {vdd/2-6e-3} {start+9*period+100n} {vdd/2-6e-3} {start+9*period+101n} {vdd/2-5.75e-3} {start+10*period+100n} {vdd/2-5.75e-3} {start+10*period+101n} {vdd/2-5.5e-3} {start+11*period+100n} {vdd/2-5.5e-3} {start+11*period+101n} {vdd/2-5.25e-3} {start+12*period+100n} {vdd/2-5.25e-3} {start+12*period+101n} {vdd/2-5e-3} {start+13*period+100n} {vdd/2-5e-3} {start+13*period+101n} {vdd/2-4.75e-3} {start+14*period+100n} {vdd/2-4.75e-3} {start+14*period+101n} {vdd/2-4.5e-3} {start+15*period+100n} {vdd/2-4.5e-3} {start+15*period+101n} {vdd/2-4.25e-3} {start+16*period+100n} {vdd/2-4.25e-3} {start+16*period+101n} {vdd/2-4e-3} {start+17*period+100n} {vdd/2-4e-3} {start+17*period+101n} {vdd/2-3.75e-3} {start+18*period+100n} {vdd/2-3.75e-3} {start+18*period+101n} {vdd/2-3.5e-3} {start+19*period+100n} {vdd/2-3.5e-3} {start+19*period+101n} {vdd/2-3.25e-3} {start+20*period+100n} {vdd/2-3.25e-3} {start+20*period+101n} {vdd/2-3e-3} {start+21*period+100n} {vdd/2-3e-3} {start+21*period+101n} {vdd/2-2.75e-3} {start+22*period+100n} {vdd/2-2.75e-3} {start+22*period+101n} {vdd/2-2.5e-3} {start+23*period+100n} {vdd/2-2.5e-3} {start+23*period+101n} {vdd/2-2.25e-3} {start+24*period+100n} {vdd/2-2.25e-3} {start+24*period+101n} {vdd/2-2e-3} {start+25*period+100n} {vdd/2-2e-3} {start+25*period+101n} {vdd/2-1.75e-3} {start+26*period+100n} {vdd/2-1.75e-3} {start+26*period+101n} {vdd/2-1.5e-3} {start+27*period+100n} {vdd/2-1.5e-3} {start+27*period+101n} {vdd/2-1.25e-3} {start+28*period+100n} {vdd/2-1.25e-3} {start+28*period+101n} {vdd/2-1e-3} {start+29*period+100n} {vdd/2-1e-3} {start+29*period+101n} {vdd/2-0.75e-3} {start+30*period+100n} {vdd/2-0.75e-3} {start+30*period+101n} {vdd/2-0.5e-3} {start+31*period+100n} {vdd/2-0.5e-3} {start+31*period+101n} {vdd/2-0.25e-3} {start+32*period+100n} {vdd/2-0.25e-3} {start+32*period+101n} {vdd/2+0e-3} {start+33*period+100n} {vdd/2+0e-3} {start+33*period+101n} {vdd/2+0.25e-3} {start+34*period+100n} {vdd/2+0.25e-3} {start+34*period+101n} {vdd/2+0.5e-3} {start+35*period+100n} {vdd/2+0.5e-3} {start+35*period+101n} {vdd/2+0.75e-3} {start+36*period+100n} {vdd/2+0.75e-3} {start+36*period+101n} {vdd/2+1e-3} {start+37*period+100n} {vdd/2+1e-3} {start+37*period+101n} {vdd/2+1.25e-3} {start+38*period+100n} {vdd/2+1.25e-3} {start+38*period+101n} {vdd/2+1.5e-3} {start+39*period+100n} {vdd/2+1.5e-3} {start+39*period+101n} {vdd/2+1.75e-3} {start+40*period+100n} {vdd/2+1.75e-3} {start+40*period+101n} {vdd/2+2e-3} {start+41*period+100n} {vdd/2+2e-3} {start+41*period+101n} {vdd/2+2.25e-3} {start+42*period+100n} {vdd/2+2.25e-3} {start+42*period+101n} {vdd/2+2.5e-3} {start+43*period+100n} {vdd/2+2.5e-3} {start+43*period+101n} {vdd/2+2.75e-3} {start+44*period+100n} {vdd/2+2.75e-3} {start+44*period+101n} {vdd/2+3e-3} {start+45*period+100n} {vdd/2+3e-3} {start+45*period+101n} {vdd/2+3.25e-3} {start+46*period+100n} {vdd/2+3.25e-3} {start+46*period+101n} {vdd/2+3.5e-3} {start+47*period+100n} {vdd/2+3.5e-3} {start+47*period+101n} {vdd/2+3.75e-3} {start+48*period+100n} {vdd/2+3.75e-3} {start+48*period+101n} {vdd/2+4e-3} {start+49*period+100n} {vdd/2+4e-3} {start+49*period+101n} {vdd/2+4.25e-3} {start+50*period+100n} {vdd/2+4.25e-3} {start+50*period+101n} {vdd/2+4.5e-3} {start+51*period+100n} {vdd/2+4.5e-3} {start+51*period+101n} {vdd/2+4.75e-3} {start+52*period+100n} {vdd/2+4.75e-3} {start+52*period+101n} {vdd/2+5e-3} {start+53*period+100n} {vdd/2+5e-3} {start+53*period+101n} {vdd/2+5.25e-3} {start+54*period+100n} {vdd/2+5.25e-3} {start+54*period+101n} {vdd/2+5.5e-3} {start+55*period+100n} {vdd/2+5.5e-3} {start+55*period+101n} {vdd/2+5.75e-3} {start+56*period+100n} {vdd/2+5.75e-3} {start+56*period+101n} {vdd/2+6e-3})
+vinn inn_src 0 pwl(0 {vdd/2} {start+0*period+100n} {vdd/2-0e-3} {start+0*period+101n} {vdd/2-0.5e-3} {start+1*period+100n} {vdd/2-0.5e-3} {start+1*period+101n} {vdd/2+0.5e-3} {start+2*period+100n} {vdd/2+0.5e-3} {start+2*period+101n} {vdd/2-0.5e-3} {start+3*period+100n} {vdd/2-0.5e-3} {start+3*period+101n} {vdd/2+0.5e-3} {start+4*period+100n} {vdd/2+0.5e-3} {start+4*period+101n} {vdd/2-0.5e-3} {start+5*period+100n} {vdd/2-0.5e-3} {start+5*period+101n} {vdd/2+0.5e-3} {start+6*period+100n} {vdd/2+0.5e-3} {start+6*period+101n} {vdd/2-0.5e-3} {start+7*period+100n} {vdd/2-0.5e-3} {start+7*period+101n} {vdd/2+0.5e-3} {start+8*period+100n} {vdd/2+0.5e-3} {start+8*period+101n} {vdd/2+6e-3} {start+9*period+100n} {vdd/2+6e-3} {start+9*period+101n} {vdd/2+5.75e-3} {start+10*period+100n} {vdd/2+5.75e-3} {start+10*period+101n} {vdd/2+5.5e-3} {start+11*period+100n} {vdd/2+5.5e-3} {start+11*period+101n} {vdd/2+5.25e-3} {start+12*period+100n} {vdd/2+5.25e-3} {start+12*period+101n} {vdd/2+5e-3} {start+13*period+100n} {vdd/2+5e-3} {start+13*period+101n} {vdd/2+4.75e-3} {start+14*period+100n} {vdd/2+4.75e-3} {start+14*period+101n} {vdd/2+4.5e-3} {start+15*period+100n} {vdd/2+4.5e-3} {start+15*period+101n} {vdd/2+4.25e-3} {start+16*period+100n} {vdd/2+4.25e-3} {start+16*period+101n} {vdd/2+4e-3} {start+17*period+100n} {vdd/2+4e-3} {start+17*period+101n} {vdd/2+3.75e-3} {start+18*period+100n} {vdd/2+3.75e-3} {start+18*period+101n} {vdd/2+3.5e-3} {start+19*period+100n} {vdd/2+3.5e-3} {start+19*period+101n} {vdd/2+3.25e-3} {start+20*period+100n} {vdd/2+3.25e-3} {start+20*period+101n} {vdd/2+3e-3} {start+21*period+100n} {vdd/2+3e-3} {start+21*period+101n} {vdd/2+2.75e-3} {start+22*period+100n} {vdd/2+2.75e-3} {start+22*period+101n} {vdd/2+2.5e-3} {start+23*period+100n} {vdd/2+2.5e-3} {start+23*period+101n} {vdd/2+2.25e-3} {start+24*period+100n} {vdd/2+2.25e-3} {start+24*period+101n} {vdd/2+2e-3} {start+25*period+100n} {vdd/2+2e-3} {start+25*period+101n} {vdd/2+1.75e-3} {start+26*period+100n} {vdd/2+1.75e-3} {start+26*period+101n} {vdd/2+1.5e-3} {start+27*period+100n} {vdd/2+1.5e-3} {start+27*period+101n} {vdd/2+1.25e-3} {start+28*period+100n} {vdd/2+1.25e-3} {start+28*period+101n} {vdd/2+1e-3} {start+29*period+100n} {vdd/2+1e-3} {start+29*period+101n} {vdd/2+0.75e-3} {start+30*period+100n} {vdd/2+0.75e-3} {start+30*period+101n} {vdd/2+0.5e-3} {start+31*period+100n} {vdd/2+0.5e-3} {start+31*period+101n} {vdd/2+0.25e-3} {start+32*period+100n} {vdd/2+0.25e-3} {start+32*period+101n} {vdd/2-0e-3} {start+33*period+100n} {vdd/2-0e-3} {start+33*period+101n} {vdd/2-0.25e-3} {start+34*period+100n} {vdd/2-0.25e-3} {start+34*period+101n} {vdd/2-0.5e-3} {start+35*period+100n} {vdd/2-0.5e-3} {start+35*period+101n} {vdd/2-0.75e-3} {start+36*period+100n} {vdd/2-0.75e-3} {start+36*period+101n} {vdd/2-1e-3} {start+37*period+100n} {vdd/2-1e-3} {start+37*period+101n} {vdd/2-1.25e-3} {start+38*period+100n} {vdd/2-1.25e-3} {start+38*period+101n} {vdd/2-1.5e-3} {start+39*period+100n} {vdd/2-1.5e-3} {start+39*period+101n} {vdd/2-1.75e-3} {start+40*period+100n} {vdd/2-1.75e-3} {start+40*period+101n} {vdd/2-2e-3} {start+41*period+100n} {vdd/2-2e-3} {start+41*period+101n} {vdd/2-2.25e-3} {start+42*period+100n} {vdd/2-2.25e-3} {start+42*period+101n} {vdd/2-2.5e-3} {start+43*period+100n} {vdd/2-2.5e-3} {start+43*period+101n} {vdd/2-2.75e-3} {start+44*period+100n} {vdd/2-2.75e-3} {start+44*period+101n} {vdd/2-3e-3} {start+45*period+100n} {vdd/2-3e-3} {start+45*period+101n} {vdd/2-3.25e-3} {start+46*period+100n} {vdd/2-3.25e-3} {start+46*period+101n} {vdd/2-3.5e-3} {start+47*period+100n} {vdd/2-3.5e-3} {start+47*period+101n} {vdd/2-3.75e-3} {start+48*period+100n} {vdd/2-3.75e-3} {start+48*period+101n} {vdd/2-4e-3} {start+49*period+100n} {vdd/2-4e-3} {start+49*period+101n} {vdd/2-4.25e-3} {start+50*period+100n} {vdd/2-4.25e-3} {start+50*period+101n} {vdd/2-4.5e-3} {start+51*period+100n} {vdd/2-4.5e-3} {start+51*period+101n} {vdd/2-4.75e-3} {start+52*period+100n} {vdd/2-4.75e-3} {start+52*period+101n} {vdd/2-5e-3} {start+53*period+100n} {vdd/2-5e-3} {start+53*period+101n} {vdd/2-5.25e-3} {start+54*period+100n} {vdd/2-5.25e-3} {start+54*period+101n} {vdd/2-5.5e-3} {start+55*period+100n} {vdd/2-5.5e-3} {start+55*period+101n} {vdd/2-5.75e-3} {start+56*period+100n} {vdd/2-5.75e-3} {start+56*period+101n} {vdd/2-6e-3})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cinp inp 0 4.5p
@@ -42,7 +43,7 @@ cd2n dac2n 0 0.72p
 * A 0.2 ns step ceiling with trtol=1 keeps edge timing within about 50 ps. A 1 ns
 * ceiling let a holding kit latch flip within one long step.
 .options trtol=1
-.tran 0.1n {start+41*period} 0 0.2n
+.tran 0.1n {start+57*period} 0 0.2n
 
 * decision time after each strobe rise, both outputs
 .meas tran dq0 trig v(strobe) val={vdd/2} rise=1 td={start+0*period+period/2} targ v(q) val={vdd/2} cross=1 td={start+0*period+period/2}
@@ -96,6 +97,6 @@ cd2n dac2n 0 0.72p
 .meas tran q_pd_v param='qpd'
 .meas tran kick_diff_uv param='(kdmax-kdmin)*1e6'
 .meas tran kick_cm_mv param='(kcmax-kcmin)/2*1e3'
-.meas tran offset_mv param='-4+0.25*(floor((tflip-start)/period)-8)-0.125'
+.meas tran offset_mv param='-12+0.5*(floor((tflip-start)/period)-8)-0.25'
 
 .end

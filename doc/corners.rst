@@ -41,9 +41,12 @@ corners to the sign-off configuration (every one with vref = 0.6 V):
      - 85 C
      - high
 
-The run of startup, ota_step, comparator_tb, clockgen_tb and dac_tb at the four
-corners (``make -j 3`` on those 20 logs, schematic netlists) met all 80 rows that
-those benches carry. The figures closest to their limits were:
+``make -j 3 corners`` ran startup, ota_step, comparator_tb, clockgen_tb, dac_tb,
+res and hd3 at the four corners, with resonator 1's OTA and switch array simulated
+as extracted. All 84 rows that those benches carry were met. The comparator's runs
+used its deck before the offset staircase was widened for mismatch samples, which
+leaves its decision and error rows unchanged. The figures closest to their limits
+were:
 
 .. list-table::
    :header-rows: 1
@@ -65,10 +68,35 @@ those benches carry. The figures closest to their limits were:
      - 0.18 ns (ff_passive_high)
    * - ota_settling
      - at most 240 ns
-     - 174 ns (ss_hot)
+     - 176 ns (ff_passive_high)
    * - bias_startup
      - at most 15 us
      - 1.14 us (ss_hot)
+   * - hd3_dbc
+     - at most -80 dBc
+     - -134.1 dBc (ss_hot)
+
+res prints no res_notch row when it runs without mismatch samples, so its figures
+are listed here. The notch shift stays inside the 400 Hz row at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Notch shift
+     - Pole radius
+   * - ss_hot
+     - -144 Hz
+     - 0.9995
+   * - ff_hot_low
+     - -162 Hz
+     - 0.9983
+   * - ss_passive_low
+     - -113 Hz
+     - 1.0000
+   * - ff_passive_high
+     - -179 Hz
+     - 1.0000
 
 The clock generator's early phases come from RC delays of the kit's poly resistors
 and MIM capacitors, so the passives-against-transistors corners are where its
