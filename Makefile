@@ -70,20 +70,20 @@ CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(BUILD)
 corners: rtl setup $(CROSS_RUNS)
 	@grep -h '^row ' $(CROSS_RUNS) | sort | uniq
 
-$(BUILD)/corners/%.log:
+$(BUILD)/corners/%.log: | extract
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
 		--samples 0 --out $(BUILD)/corners/$* > $@ 2>&1 || true
 
 # mismatch at typical: OTA and comparator offsets, resonator 1's notch and pole
-# radius per sample, then the whole IP with one sample
+# radius per sample, then the whole IP with two samples (signoff runs no fewer)
 SEED ?= 7
 MC_SAMPLES ?= 10
 
-mc: rtl setup
+mc: rtl setup extract
 	$(SIGNOFF) sim benches/mc.toml ota_ac comparator_mc res --corner tt --samples $(MC_SAMPLES) \
 		--seed $(SEED) -j 2 --out $(BUILD)/mc/blocks-$(SEED)
-	$(SIGNOFF) sim benches/mc.toml mod --corner tt --samples 1 --seed $(SEED) --out $(BUILD)/mc/mod-$(SEED)
+	$(SIGNOFF) sim benches/mc.toml mod --corner tt --samples 2 --seed $(SEED) -j 2 --out $(BUILD)/mc/mod-$(SEED)
 
 coefficients: setup
 	$(PYTHON) -m umarel.coefficients --write
