@@ -101,3 +101,108 @@ are listed here. The notch shift stays inside the 400 Hz row at every crossing:
 The clock generator's early phases come from RC delays of the kit's poly resistors
 and MIM capacitors, so the passives-against-transistors corners are where its
 leads move most. ss_passive_low is the tightest case of the summing select's lead.
+
+Mismatch
+--------
+
+``make mc SEED=7`` runs ``benches/mc.toml`` at tt with the kit's mismatch sections
+on every transistor and MIM unit, resonator 1's leaves simulated as extracted. Its
+first step runs ota_ac, the comparator bench and res with ten samples (seeds
+70001 to 70010), its second runs mod with two samples, since signoff runs no
+fewer than two. The rows of ``benches/mc.toml`` are stretch rows: they print and
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - OTA offset
+     - Comparator offset
+     - res notch shift
+     - res pole radius
+   * - 70001
+     - -1.06 mV
+     - -5.75 mV
+     - -160 Hz
+     - 1.00002
+   * - 70002
+     - -0.43 mV
+     - 3.25 mV
+     - -162 Hz
+     - 1.00028
+   * - 70003
+     - 1.74 mV
+     - 1.25 mV
+     - -168 Hz
+     - 1.00023
+   * - 70004
+     - -2.81 mV
+     - 0.75 mV
+     - -166 Hz
+     - 1.00017
+   * - 70005
+     - -0.07 mV
+     - -3.25 mV
+     - -159 Hz
+     - 1.00009
+   * - 70006
+     - 0.40 mV
+     - -2.25 mV
+     - -162 Hz
+     - 1.00028
+   * - 70007
+     - 1.04 mV
+     - -0.75 mV
+     - -172 Hz
+     - 0.99983
+   * - 70008
+     - -1.35 mV
+     - -1.75 mV
+     - -167 Hz
+     - 1.00038
+   * - 70009
+     - -0.17 mV
+     - 0.25 mV
+     - -92 Hz
+     - 0.99926
+   * - 70010
+     - -0.91 mV
+     - 1.75 mV
+     - -177 Hz
+     - 1.00013
+
+Every notch shift stays inside the 400 Hz row, while the pole radius moves from
+sample to sample, which is what a double-delay resonator should do with ratio
+errors. The comparator's offset is untrimmed, and sample 70001 missed the own
+bound of 4 mV at -5.75 mV. The comparator bench reads the offset from a staircase
+of 0.5 mV steps from -12 mV to +12 mV, so each figure is good to 0.25 mV. A first
+run with the older staircase, which reached only 4 mV, measured nothing for that
+sample. Several pole radii lie slightly above one. Inside the loop this places the
+NTF zeros 0.0004 outside the unit circle at most, which limits the notch depth
+to about 68 dB, as the same distance inside would.
+
+MOD_MC
+
+A capacitor ratio error
+-----------------------
+
+One C2 unit was removed from bank B of side p in a copy of the array's schematic
+(a 1.7 % error of that bank), and res ran on that copy and on the unchanged
+schematic at tt (``signoff sim signoff/umarel.toml res --corner tt --samples 0
+--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Notch shift
+     - Pole radius
+   * - as designed
+     - -193 Hz
+     - 0.99926
+   * - one C2_B unit removed
+     - -222 Hz
+     - 0.99087
+
+The centre moved by 29 Hz and stayed inside the row, while the pole radius moved
+by 0.008, so the ratio error shows in the depth of the notch and not in its place.

@@ -138,8 +138,10 @@ that run showed. A row is closed only when the named run has been made.
        after p1e and 2.3 to 3.0 ns ahead of p1; the output gate opens at the
        bank select's fall. Resonator 2's top plate on resonator 1 is released
        by p1t, after the summing selects.
-     - ``res`` at every corner (row res_notch): -131 Hz tt, -203 Hz ss_cold,
-       -128 Hz ff_hot in the CI run. ``clockgen_tb`` holds the order (rows
+     - ``res`` on the drawn and extracted resonator 1: -166 Hz tt (alpha 0.0011, beta -1.0003), -83 Hz ss_cold (0.0006, -0.9993), -148 Hz ff_hot (0.0010, -0.9979)
+       (``signoff sim signoff/umarel.toml res --corner X --samples 0``), and
+       -173 to -164 Hz over the three mismatch samples of row res_notch in
+       the sign-off run. ``clockgen_tb`` holds the order (rows
        clock_sum_lead, clock_sum_lag, clock_tap_lag). Closed.
    * - D15
      - high
@@ -180,6 +182,8 @@ that run showed. A row is closed only when the named run has been made.
        MOSFETs in logic, so a two-core CI would not finish.
      - One phase-gating block for both resonators, logic built from own
        two-device gates and latches, KLU in transient benches.
-     - 610 MOSFETs; ``mod`` at tt took 629 s of CPU (listed as mod_cpu, just
-       over the 10-minute budget). CI signs off with ``-j 2`` in 23 minutes
-       (``doc/failures/mod-run-time.rst``).
+     - 610 MOSFETs; ``mod`` at tt took 629 s of CPU on the schematic and
+       802 s with resonator 1's leaves extracted and their fingers merged
+       (listed as mod_cpu, over the 10-minute budget). CI signs off with
+       ``-j 2`` in CI_MINUTES_DR (``doc/failures/mod-run-time.rst``,
+       ``doc/failures/extraction-run-time.rst``, ``doc/benchmarks.rst``).

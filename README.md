@@ -25,51 +25,61 @@ clock timing and a capacitor ratio error only changes its depth.
 
 ## Results
 
-Every figure below is from the transistor schematic (tagged schematic) unless it
-says model or extracted. The OTA of resonator 1 is drawn, but the benches still
-simulate its schematic. Each names the run
-that made it. The whole list of open rows is `signoff/pending`.
+Resonator 1's OTA and its switch and capacitor array are drawn (picture below), and
+every bench that holds them simulates their extraction (tagged extracted); the other
+blocks are simulated from their schematics (tagged schematic). Each figure names the
+run that made it; "sign-off run" is `signoff run signoff/umarel.toml -j 4` on the
+committed design. The whole list of open rows is `signoff/pending`.
 
 | Figure | Limit | Value | Kind, run |
 |---|---|---|---|
-| Fitted tone minus input, 256 cycles, -6 dBFS | within 1 dB | -0.0001 dB tt, +0.006 ss_cold, -0.004 ff_hot | schematic, `signoff run signoff/umarel.toml -j 2` (mod) |
-| Peak resonator state over its scaled swing | at most 1 | 0.80 tt, 0.77 ss_cold, 0.78 ff_hot | schematic, same run |
-| DAC, bank and decision errors in the 256 cycles | 0 | 0 at every corner | schematic, same run |
-| Supply current while converting, tt | at most 0.5 mA | 0.366 mA | schematic, same run |
-| OTA DC gain, ss_cold | at least 60 dB | 69.3 dB | schematic, same run (ota_ac) |
-| OTA phase margin, worse of phi1 and phi2 | at least 60 deg | 89.8 deg (ff_hot, worst) | schematic, same run |
-| CMFB loop phase margin | at least 45 deg | 84.8 deg (ff_hot, worst) | schematic, same run |
-| OTA settling to 0.05 %, ss_cold | at most 240 ns | 192 ns | schematic, same run (ota_step) |
-| Power-down current, ff_hot, clock stopped | at most 5 uA | 1.58 uA | schematic, same run (pd) |
-| Resonator 1 notch shift (own row) | within 0.4 kHz | -131 Hz tt, -203 ss_cold, -128 ff_hot | schematic, same run (res) |
-| Resonator 1 notch shift, three mismatch samples, tt | within 0.4 kHz | -145 to -135 Hz | schematic, `signoff sim signoff/umarel.toml res --corner tt` |
-| Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | schematic, same run (wake) |
-| Output common mode at VALID | within 20 mV | 0.59 mV (ff_hot, worst) | schematic, same run |
-| Input branch HD3 at -6 dBFS, bootstrapped switch | at most -80 dBc | -139.2 dBc tt, -136.4 ss_cold, -139.0 ff_hot | schematic, `signoff sim signoff/umarel.toml hd3 --corner X` |
-| Bias start-up, worse of a 100 us ramp and a 1 us step | at most 15 us | 1.01 us tt, 1.15 ss_cold, 1.00 ff_hot | schematic, `signoff sim signoff/umarel.toml startup --corner X` |
-| Drawn OTA: DRC, LVS, area | clean, matched | clean, matched, 14,870 um2 | extracted, `make core` |
+| Fitted tone minus input, 256 cycles, -6 dBFS | within 1 dB | -0.033 dB tt, -0.028 ss_cold, -0.041 ff_hot | extracted, sign-off run (mod) |
+| Peak resonator state over its scaled swing | at most 1 | 0.83 tt, 0.81 ss_cold, 0.77 ff_hot | extracted, same run |
+| DAC, bank and decision errors in the 256 cycles | 0 | 0 at every corner | extracted, same run |
+| Supply current while converting, tt | at most 0.5 mA | 0.370 mA | extracted, same run |
+| OTA DC gain, ss_cold | at least 60 dB | 70.0 dB | extracted, same run (ota_ac) |
+| OTA phase margin, worse of phi1 and phi2 | at least 60 deg | 87.6 deg (ff_hot, worst) | extracted, same run |
+| CMFB loop phase margin | at least 45 deg | 84.8 deg (ff_hot, worst) | schematic halves of the OTA, same run |
+| OTA settling to 0.05 %, ss_cold | at most 240 ns | 189 ns | extracted, same run (ota_step) |
+| Power-down current, ff_hot, clock stopped | at most 5 uA | 2.15 uA | extracted, same run (pd) |
+| Resonator 1 notch shift, three mismatch samples, tt | within 0.4 kHz | -173 to -164 Hz | extracted, same run (res) |
+| Resonator 1 notch shift, nominal | within 0.4 kHz | -166 Hz tt, -83 ss_cold, -148 ff_hot | extracted, `signoff sim signoff/umarel.toml res --corner X --samples 0` |
+| Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | extracted, sign-off run (wake) |
+| Output common mode at VALID | within 20 mV | 1.85 mV (ff_hot, worst) | extracted, same run |
+| Bias start-up, worse of a 100 us ramp and a 1 us step | at most 15 us | 1.01 us tt, 1.14 ss_cold, 1.00 ff_hot | extracted, same run (startup) |
+| Input branch HD3 at -6 dBFS, bootstrapped switch | at most -80 dBc | -139.2 dBc tt, -136.4 ss_cold, -139.0 ff_hot | schematic, same run (hd3) |
+| Comparator decision at 1 mV | at most 20 ns | 2.64 ns (ss_cold, worst) | schematic, same run |
+| Drawn OTA: DRC, LVS, area, loop gain and margin alone | clean, matched | clean, matched, 14,870 um2, 67.8 dB, 87.6 deg (ff_hot) | extracted, `make core` |
+| Drawn switch and capacitor array: DRC, LVS, area | clean, matched | clean, matched, 124,685 um2 | extracted, `make core` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
-| CPU time of mod at tt | at most 10 minutes | 629 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
-| Whole CI with `signoff run -j 2` | under 60 minutes | 23.2 minutes on 8 cores | `bash .ci/run` in a clean clone |
+| CPU time of mod at tt | at most 10 minutes | 802 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
+| Whole CI with `signoff run -j 2` | under 60 minutes | CI_MINUTES | `bash .ci/run` in a clean clone |
 
-The full table of the last sign-off run is written by `signoff run` to
-`build/signoff/umarel/spec/table.md`.
+Crossings of the specification's ranges, mismatch runs and bench run times are in
+`doc/corners.rst` and `doc/benchmarks.rst`, and each design failure met so far has a
+note in `doc/failures/`. The full table of the last sign-off run is written by
+`signoff run` to `build/signoff/umarel/spec/table.md`.
+
+![Resonator 1's drawn OTA (left) and switch and capacitor array (right)](doc/core.png)
 
 ## Set-up and use
 
-The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog and the
-sign-off command `signoff`, which is the project's sign-off. Only its last line
-`SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every miss is listed in
+The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog, Magic,
+Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the sign-off command
+`signoff`, which is the project's sign-off. Only its last line `SIGNOFF PASS`
+means signed off; `SIGNOFF OPEN` means every miss is listed in
 `signoff/pending`. Python packages (numpy, scipy, matplotlib, pytest) are installed by
 the Makefile into `build/venv`.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make typ     # builds the sequencer and the Python environment, then runs the whole modulator at typical
+make typ     # builds the sequencer, the Python environment and the drawn leaves' extraction, then runs the whole modulator at typical
 make test    # builds the Python environment and runs the tests
 ```
 
 `make signoff` runs the whole sign-off; `.ci/run` is what CI runs. `make core` draws
-resonator 1's leaves and checks them, `make corners` and `make mc SEED=7` run the
-crossings and the mismatch record of `doc/corners.rst`.
+resonator 1's leaves and checks them (`signoff/resonator1.toml`), `make extract`
+writes the netlists that the benches simulate, and `make render` redraws
+`doc/core.png`. `make corners` and `make mc SEED=7` run the crossings and the
+mismatch record of `doc/corners.rst`.
