@@ -25,16 +25,21 @@ be some percent high.
    * - res at tt, one run
      - ``signoff sim signoff/umarel.toml res --corner tt --samples 0``
      - 102 s
-   * - make mc SEED=7, blocks with 10 samples and mod with one
-     - ``make mc SEED=7``
-     - MC_CPU
+   * - make mc SEED=7, blocks with ten samples
+     - first step of ``make mc SEED=7``
+     - 1955 s (16 minutes of wall time with two jobs)
+   * - make mc SEED=7, mod nominal and two samples
+     - second step of ``make mc SEED=7``
+     - 2554 s (28 minutes of wall time with two jobs)
 
 All of them simulate resonator 1's OTA and switch array as extracted, with their
 fingers merged (``make extract``). mod's budget is 10 minutes of CPU at tt, so it
 stays listed as mod_cpu in ``signoff/pending``.
 
-The whole sign-off, as CI runs it with two jobs (``signoff run
-signoff/umarel.toml -j 2`` inside ``bash .ci/run`` in a clean clone), is recorded
-with the CI run below.
-
-CI_RUN
+CI signs off with two jobs (``signoff run signoff/umarel.toml -j 2``). ``bash
+.ci/run`` in a clean clone of commit 73af631, started with an empty HOME,
+took 2642 s of wall time and 4884 s of user CPU on 8 cores. signoff/umarel.toml's
+spec group took 2402 s of it and its planted fault 171 s, so the IP's sign-off
+with two jobs took about 43 minutes, inside the 60-minute budget. CI never runs more
+than two simulations at once, so a two-core machine of the same speed should take
+about as long. That was not measured on a two-core machine.

@@ -181,7 +181,38 @@ sample. Several pole radii lie slightly above one. Inside the loop this places t
 NTF zeros 0.0004 outside the unit circle at most, which limits the notch depth
 to about 68 dB, as the same distance inside would.
 
-MOD_MC
+The whole IP ran at tt with two mismatch samples, after a nominal run (the
+strobe case of the review, D9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Tone error
+     - Peak over scaled swing
+     - Decisions against resonator 2 beyond 1 mV
+     - Resonator 1 y(n-1) tap
+   * - nominal
+     - -0.033 dB
+     - 0.83
+     - 0
+     - -0.0006
+   * - 70001
+     - -0.035 dB
+     - 0.80
+     - 4
+     - 0.0001
+   * - 70002
+     - -0.031 dB
+     - 0.79
+     - 0
+     - -0.0008
+
+The four decisions of sample 70001 fit an untrimmed comparator offset above the
+1 mV that the count allows, and its tone error is the nominal run's to 0.002 dB.
+This sample's comparator offset was not measured separately (the block runs draw
+their own mismatch). With the strobe at the fall
+of phi2, the peaks stay inside the scaled swing in both samples.
 
 A capacitor ratio error
 -----------------------

@@ -185,5 +185,5 @@ that run showed. A row is closed only when the named run has been made.
      - 610 MOSFETs; ``mod`` at tt took 629 s of CPU on the schematic and
        802 s with resonator 1's leaves extracted and their fingers merged
        (listed as mod_cpu, over the 10-minute budget). CI signs off with
-       ``-j 2`` in CI_MINUTES_DR (``doc/failures/mod-run-time.rst``,
+       ``-j 2`` in about 43 minutes of a 44-minute CI run (``doc/failures/mod-run-time.rst``,
        ``doc/failures/extraction-run-time.rst``, ``doc/benchmarks.rst``).

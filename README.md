@@ -53,7 +53,7 @@ committed design. The whole list of open rows is `signoff/pending`.
 | Drawn switch and capacitor array: DRC, LVS, area | clean, matched | clean, matched, 124,685 um2 | extracted, `make core` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
 | CPU time of mod at tt | at most 10 minutes | 802 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
-| Whole CI with `signoff run -j 2` | under 60 minutes | CI_MINUTES | `bash .ci/run` in a clean clone |
+| Whole CI with `signoff run -j 2` | under 60 minutes | 44.0 minutes of wall time on 8 cores, sign-off of the IP 43 minutes of it (81 minutes of CPU in all) | `bash .ci/run` in a clean clone |
 
 Crossings of the specification's ranges, mismatch runs and bench run times are in
 `doc/corners.rst` and `doc/benchmarks.rst`, and each design failure met so far has a
