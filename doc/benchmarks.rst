@@ -22,6 +22,15 @@ be some percent high.
    * - hd3 at tt
      - ``signoff sim signoff/umarel.toml hd3 --corner tt``
      - 312 s
+   * - comparator_tb at tt, offset staircase of 49 steps
+     - ``signoff sim signoff/umarel.toml comparator_tb --corner tt``
+     - 92 s
+   * - ota_ac at tt
+     - ``signoff sim signoff/umarel.toml ota_ac --corner tt``
+     - 10 s
+   * - ota_loop at tt (drawn OTA alone)
+     - ``signoff sim signoff/resonator1.toml ota_loop --corner tt``
+     - 5 s
    * - res at tt, one run
      - ``signoff sim signoff/umarel.toml res --corner tt --samples 0``
      - 102 s
