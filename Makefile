@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # post scripts run as python3 from the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core clean
+.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core model wake clean
 
 all: rtl setup
 
@@ -30,6 +30,16 @@ $(BUILD)/rtl/wake.vvp: rtl/wake.sv
 # whole modulator at typical, -6 dBFS 455 kHz tone through 1 kohm
 typ: rtl setup extract
 	$(SIGNOFF) sim $(CONFIG) mod --corner tt --out $(BUILD)/signoff/typ
+
+# real-number model at typical: block runs, model, SNR and notch (every parameter printed)
+model: rtl setup extract
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/model/tt
+
+# sequencer: self-checking bench around the model, reset test, stock OpenROAD flow
+wake: setup
+	SIGNOFF_DIR=$(BUILD)/wake/wake_tb rtl/bench.sh wake_tb
+	SIGNOFF_DIR=$(BUILD)/wake/wake_reset rtl/bench.sh wake_reset
+	flow/run.sh $(BUILD)/wake/flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -14,7 +14,7 @@ UMAREL wake-up from power-down, sequencer co-simulated
 * 54-cycle run, so 3 is kept. The mod bench counts decision_errors at every corner.
 .options xtrtol=3 klu
 .tran 10n {tstop}
-.save v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n) v(xip.xcore.xbias.rs)
+.save v(pd_in) v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n) v(xip.xcore.xbias.rs)
 
 .meas tran valid_rise when v(valid)={vdd/2} rise=1
 .meas tran valid_us param='(valid_rise-tpdin)*1e6'
@@ -29,4 +29,14 @@ UMAREL wake-up from power-down, sequencer co-simulated
 .meas tran rs_valid avg v(xip.xcore.xbias.rs) from={tvalid} to={tvalid+T}
 .meas tran rs_final avg v(xip.xcore.xbias.rs) from={tstop-T} to={tstop}
 .meas tran bias_error_pct param='abs(rs_valid-rs_final)/rs_final*100'
+
+* waveforms for the datasheet's wake-up curve
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd_in) v(valid) v(xip.xcore.y1p) v(xip.xcore.y1n) v(xip.xcore.y2p) v(xip.xcore.y2n) v(xip.xcore.xbias.rs)
+* without quit, ngspice -b runs the deck's analysis a second time after the control block
+quit
+.endc
 .end

@@ -225,7 +225,7 @@ def impulse_figures(waves, vdd, after):
     }
 
 
-def branch_figures(waves, vdd, bins=64, tone_bin=17):
+def branch_figures(waves, vdd, bins=32, tone_bin=9):
     """Third harmonic of the differential charge that the input branch delivers into the summing node."""
     time = vector(waves, "time")
     releases = falling_edges(time, vector(waves, "v(p1e)"), vdd / 2)

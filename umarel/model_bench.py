@@ -1,0 +1,282 @@
+"""Model bench: block runs at the sign-off corner and sample, then the model and its spectrum.
+
+signoff runs this once for each corner and mismatch sample. Every block deck in
+benches/model/ is simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the
+drawn leaves are simulated as extracted and the sample's mismatch applies. The
+parameters derived from those runs, and the figures of both model runs, are
+printed as name = value lines.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model, notch, spectrum, transient
+from .constants import FS, POINTS, TONE_BIN
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+BENCHES = REPOSITORY / "benches" / "model"
+CELLS = REPOSITORY / "cells"
+
+# levels above the listed cells that each block deck instantiates
+LEVELS = {
+    "capacitors": [CELLS / "sc_parts.spice", CELLS / "capacitors.spice"],
+    "ota": [REPOSITORY / "benches" / "ota_rig.inc"],
+    "comparator": [],
+    "branch": [CELLS / "sc_parts.spice", CELLS / "capacitors.spice"],
+    "resonator": [CELLS / "sc_parts.spice", CELLS / "capacitors.spice", CELLS / "resonator1.spice"],
+    "ip": [],
+}
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+# only what the decks echo; ngspice's own measure lines have the same form
+FIGURE = re.compile(r"^\s*((?:cap|switch|ota|cmp)_[a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+BOLTZMANN = 1.380649e-23
+FS_CYCLE = 1 / FS
+
+# resonator deck: clk edges at TCLK0 + k / fs, the impulse is sampled in the phi1 ending at edge 4
+TCLK0 = 20e-9
+IMPULSE_AFTER = TCLK0 + 3.6 / FS
+
+# branch deck: 8 transfers of a tone at 3/8 fs, -6 dBFS
+BRANCH_BINS = 8
+BRANCH_TONE_BIN = 3
+TEST_AMPLITUDE = 0.5
+
+# a gain of the OTA below this counts as out of its linear range
+SWING_GAIN_DB = 40.0
+SWING_LEVELS = {"ota_gain_055_db": 0.55, "ota_gain_070_db": 0.70, "ota_gain_085_db": 0.85}
+
+NOTCH_AMPLITUDE = 1e-3
+
+
+class BlockError(RuntimeError):
+    """A block run that failed or printed too little."""
+
+
+def simulate(block, folder, header, netlist, levels=None):
+    """Run one block deck in its own folder and return the figures it echoed."""
+    run = Path(folder) / block
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    deck = run / f"{block}.sp"
+    lines = [f"UMAREL model block run: {block}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in (LEVELS[block] if levels is None else levels)]
+    lines += [f".include {BENCHES / (block + '.inc')}", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise BlockError(f"{block}: ngspice exited with {result.returncode} (see {run / 'ngspice.log'})")
+    for line in log.splitlines():
+        if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE) or "measure failed" in line.lower():
+            raise BlockError(f"{block}: {line.strip()}")
+
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BlockError(f"{block}: unreadable value in '{line.strip()}'") from None
+    return figures, run
+
+
+def need(figures, block, *names):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BlockError(f"{block}: no finite value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def capacitor_figures(figures):
+    """Bank and branch capacitances in pF, and the sampled noise of a switch as an effective kT."""
+    names = ["r1cia", "r1cib", "r1c2a", "r1c2b", "r1in", "r1dac", "r2cia", "r2cib", "r2c2a", "r2c2b", "r2r1", "r2ina", "r2inb", "r2dac"]
+    values = need(figures, "capacitors", *[f"cap_{name}" for name in names], "switch_noise_v")
+    caps = {name: value * 1e12 for name, value in zip(names, values[:-1])}
+    # ngspice gives the integrated noise as an rms voltage, here on resonator 1's input capacitor
+    kt = values[-1] ** 2 * caps["r1in"] * 1e-12
+    return caps, kt
+
+
+def resonator_figures(folder, vdd):
+    waves = transient.read_waveforms(Path(folder) / "resonator.txt")
+    fit = transient.impulse_figures(waves, vdd, IMPULSE_AFTER)
+
+    # output common mode against VCM over the last eight states, where the CMFB has settled
+    time = transient.vector(waves, "time")
+    edges = transient.rising_edges(time, transient.vector(waves, "v(clk)"), vdd / 2)
+    instants = edges[edges > IMPULSE_AFTER][-8:] - transient.SAMPLE_BEFORE_EDGE
+    common = (transient.vector(waves, "v(outp)") + transient.vector(waves, "v(outn)")) / 2 - transient.vector(waves, "v(vcm)")
+    fit["cm_error_v"] = float(np.mean(transient.sample(time, common, instants)))
+    return fit
+
+
+def branch_figures(folder, vdd):
+    """Third harmonic of the input branch, and the k3 of u + k3 u^3 with its sign."""
+    waves = transient.read_waveforms(Path(folder) / "branch.txt")
+    time = transient.vector(waves, "time")
+    releases = transient.falling_edges(time, transient.vector(waves, "v(p1e)"), vdd / 2)
+    if releases.size < BRANCH_BINS + 5:
+        raise transient.WaveformError(f"only {releases.size} samples, {BRANCH_BINS + 5} needed")
+    charge = transient.sample(time, transient.vector(waves, "charge"), releases[4 : BRANCH_BINS + 5])
+    delivered = np.diff(charge)
+    spectrum_ = np.fft.rfft(delivered - delivered.mean())
+    harmonic = (3 * BRANCH_TONE_BIN) % BRANCH_BINS
+    if harmonic > BRANCH_BINS // 2 or harmonic == BRANCH_TONE_BIN:
+        raise ValueError("the branch tone must leave its third harmonic unfolded on its own bin")
+    fundamental = spectrum_[BRANCH_TONE_BIN]
+    third = spectrum_[harmonic]
+
+    # For u = A sin(theta), k3 u^3 adds -(k3 A^3 / 4) sin(3 theta), so a harmonic in
+    # phase with sin(3 theta) means a negative k3.
+    relative = abs(third) / abs(fundamental)
+    in_phase = math.cos(np.angle(third) + math.pi / 2 - 3 * (np.angle(fundamental) + math.pi / 2)) > 0
+    k3 = (-1 if in_phase else 1) * 4 * relative / TEST_AMPLITUDE**2
+    return {"hd3_dbc": 20 * math.log10(relative), "hd3_k3": k3}
+
+
+def parameters_from(caps, kt, ota, resonator, branch, comparator, vref):
+    """The model's parameters from the block figures, and the figures they were derived from."""
+    values = model.ideal_parameters()
+    for stage in ("r1", "r2"):
+        values[f"{stage}_ci_a"] = caps[f"{stage}cia"]
+        values[f"{stage}_ci_b"] = caps[f"{stage}cib"]
+        values[f"{stage}_c2_a"] = caps[f"{stage}c2a"]
+        values[f"{stage}_c2_b"] = caps[f"{stage}c2b"]
+        values[f"{stage}_dac"] = caps[f"{stage}dac"]
+    values["r1_in"] = caps["r1in"]
+    values["r2_r1"] = caps["r2r1"]
+    values["r2_in_a"] = caps["r2ina"]
+    values["r2_in_b"] = caps["r2inb"]
+
+    gain_db, crossover, density = need(ota, "ota", "ota_gain_db", "ota_crossover_hz", "ota_noise_density")
+    gain = 10 ** (gain_db / 20)
+    ci, c2, c_in, c_dac = caps["r1cia"], caps["r1c2a"], caps["r1in"], caps["r1dac"]
+    beta = ci / (ci + c2 + c_in + c_dac)
+    leak = 1 / (1 + 1 / (beta * gain))
+    values.update(ota_gain=gain, ota_beta=beta)
+
+    # Resonator 1's fit holds everything that moves its poles. Its y(n-1) term is the
+    # model's residual, and the part of its y(n-2) term that the capacitors and the
+    # gain do not explain is the hold error. Resonator 2 has no fit of its own, so it
+    # takes resonator 1's residual and hold error with its own capacitors.
+    residual = resonator["alpha"]
+    nominal = np.mean([(caps["r1cia"] - caps["r1c2a"]) / caps["r1cia"], (caps["r1cib"] - caps["r1c2b"]) / caps["r1cib"]])
+    hold_error = resonator["beta"] / ((1 - residual) * leak) - nominal
+    drive = resonator["drive_mv"] * 1e-3 / vref
+    for stage in ("r1", "r2"):
+        values[f"{stage}_residual"] = residual
+        values[f"{stage}_hold_error"] = hold_error
+        values[f"{stage}_drive"] = drive
+
+    # Noise per cycle on each state, an estimate. The OTA's input noise en holds the
+    # summing node at -en within the transfer phase's closed-loop bandwidth, so the
+    # bank keeps -en (1/beta - 1) of it when it opens. Every branch switch adds the
+    # sampled noise of its capacitor in both phases on both sides.
+    ota_variance = density**2 * (1 / beta - 1) ** 2 * math.pi * crossover / 2
+    branches = {
+        "r1": (caps["r1cia"], [caps["r1in"], caps["r1dac"], caps["r1c2a"]]),
+        "r2": (caps["r2cia"], [caps["r2r1"], caps["r2ina"], caps["r2dac"], caps["r2c2a"]]),
+    }
+    noise = {}
+    for stage, (bank, feeds) in branches.items():
+        switch_variance = 4 * kt * sum(feeds) * 1e-12 / (bank * 1e-12) ** 2
+        noise[stage] = math.sqrt(ota_variance + switch_variance)
+        values[f"{stage}_noise"] = noise[stage] / vref
+
+    # linear range: the highest output level tried at which the gain holds (0.55 V, the
+    # edge of the scaled swing, at least), less the CM error
+    level = 0.55
+    for name, candidate in SWING_LEVELS.items():
+        if need(ota, "ota", name)[0] >= SWING_GAIN_DB:
+            level = max(level, candidate)
+    values["ota_swing"] = (level - 2 * abs(resonator["cm_error_v"])) / vref
+
+    values["hd3_k3"] = branch["hd3_k3"]
+    after_plus, after_minus = need(comparator, "comparator", "cmp_threshold_after_plus_v", "cmp_threshold_after_minus_v")
+    values["cmp_offset"] = (after_plus + after_minus) / 2 / vref
+    values["cmp_hysteresis"] = (after_minus - after_plus) / vref
+
+    derived = {
+        "ota_loop_leak": leak,
+        "ota_noise_state_uv": math.sqrt(ota_variance) * 1e6,
+        "r1_noise_uv": noise["r1"] * 1e6,
+        "r2_noise_uv": noise["r2"] * 1e6,
+        "switch_kt_ratio": kt / (BOLTZMANN * 300.15),
+    }
+    return values, derived
+
+
+def block_parameters(folder, header, netlist, vdd, vref):
+    """Every block run of the model, and the parameters derived from them."""
+    capacitors, _ = simulate("capacitors", folder, header, netlist)
+    caps, kt = capacitor_figures(capacitors)
+    ota, _ = simulate("ota", folder, header, netlist)
+    comparator, _ = simulate("comparator", folder, header, netlist)
+    _, run = simulate("branch", folder, header, netlist)
+    branch = branch_figures(run, vdd)
+    _, run = simulate("resonator", folder, header, netlist)
+    resonator = resonator_figures(run, vdd)
+    values, derived = parameters_from(caps, kt, ota, resonator, branch, comparator, vref)
+    blocks = {**ota, **comparator, **{f"res_{k}": v for k, v in resonator.items()}, **branch}
+    return values, derived, blocks
+
+
+def print_parameters(values, derived, blocks):
+    print("# block figures")
+    for name, value in blocks.items():
+        print(f"{name} = {value:.6g}")
+    print("# model parameters (capacitors in pF, the rest in units of vref)")
+    for name, value in values.items():
+        print(f"param_{name} = {value:.6g}")
+    print("# noise: an estimate from .noise, because ngspice has no periodic noise analysis")
+    for name, value in derived.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
+    parser.add_argument("--points", type=int, default=POINTS)
+    args = parser.parse_args(argv)
+    for name in ("folder", "header", "netlist"):
+        if not getattr(args, name):
+            parser.error(f"no {name}: run under signoff or give --{name}")
+    if math.isnan(args.vdd) or math.isnan(args.vref):
+        parser.error("the supply or vref is unknown: run under signoff or give --vdd and --vref")
+    folder = Path(args.folder)
+
+    try:
+        values, derived, blocks = block_parameters(folder, args.header, args.netlist, args.vdd, args.vref)
+        compiled = folder / "model"
+        tone = model.run(folder / "tone.bits", values, amplitude=TEST_AMPLITUDE, points=args.points, seed=args.seed, folder=compiled)
+        quiet = model.run(folder / "quiet.bits", values, amplitude=NOTCH_AMPLITUDE, points=args.points, seed=args.seed, folder=compiled)
+        snr = spectrum.snr_db(tone, tone_bin=TONE_BIN)
+        centre = notch.notch_centre(quiet, tone_bin=TONE_BIN)
+    except (BlockError, transient.WaveformError, model.ModelError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print_parameters(values, derived, blocks)
+    print(f"snr_db = {snr:.4f}")
+    print(f"notch_khz = {centre:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
