@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # post scripts run as python3 from the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core model wake clean
+.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core model wake sweep spread plots clean
 
 all: rtl setup
 
@@ -40,6 +40,27 @@ wake: setup
 	SIGNOFF_DIR=$(BUILD)/wake/wake_tb rtl/bench.sh wake_tb
 	SIGNOFF_DIR=$(BUILD)/wake/wake_reset rtl/bench.sh wake_reset
 	flow/run.sh $(BUILD)/wake/flow
+
+# outside CI: SNR against input level at each corner (nominal), the 100-seed spread
+# at tt, and the datasheet's curves; doc/model.rst records their results
+MODEL_CORNERS := tt ss_cold ff_hot
+PLOTS := $(BUILD)/plots
+
+$(PLOTS)/model-%.log: | extract setup
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --samples 0 --out $(PLOTS)/model-$* > $@ 2>&1
+
+sweep: setup $(foreach c,$(MODEL_CORNERS),$(PLOTS)/model-$(c).log)
+	$(PYTHON) -m umarel.sweep level $(foreach c,$(MODEL_CORNERS),--params $(PLOTS)/model-$(c)/spec/model/$(c)/tone.params) --out $(PLOTS)/sweep
+
+spread: rtl setup extract
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 100 --seed 1 -j 4 --out $(PLOTS)/spread-tt
+	$(PYTHON) -m umarel.sweep spread --values $(PLOTS)/spread-tt/spec/values.csv
+
+plots: rtl sweep
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --out $(PLOTS)/wake-tt
+	$(PYTHON) doc/plots.py --params $(PLOTS)/model-tt/spec/model/tt/tone.params \
+		--levels $(PLOTS)/sweep/snr_level.csv --wake $(PLOTS)/wake-tt/spec/wake/tt/wake.txt --out doc
 
 test: setup
 	$(PYTHON) -m pytest -q tests

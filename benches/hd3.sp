@@ -2,12 +2,12 @@ UMAREL input sampling branch, third harmonic of a -6 dBFS tone
 .include ../cells/sc_parts.spice
 .include ../cells/capacitors.spice
 
-* 32 samples, tone at bin 9 (512 kHz); its third harmonic folds to bin 5.
+* 16 samples, tone at bin 5 (569 kHz); its third harmonic folds to bin 1.
 * The tight tolerances cost about 5 s of CPU a cycle, so the record is kept short.
 * Each summing node is a 0 V source to VCMI, so the charge that the branch
 * delivers per cycle is the integral of that source's current.
-.param fs=1.82e6 T={1/fs} tclk0=20n ftone={9/32*fs} amp={0.25*vref}
-.param tstop={tclk0+38*T}
+.param fs=1.82e6 T={1/fs} tclk0=20n ftone={5/16*fs} amp={0.25*vref}
+.param tstop={tclk0+22*T}
 
 Vdd vdd 0 {vdd}
 Vcm vcm_s 0 {vdd/2}

@@ -19,10 +19,20 @@ UMAREL wake-up from power-down, sequencer co-simulated
 .meas tran valid_rise when v(valid)={vdd/2} rise=1
 .meas tran valid_us param='(valid_rise-tpdin)*1e6'
 
-.meas tran cm1_valid avg par('(v(xip.xcore.y1p)+v(xip.xcore.y1n))/2') from={tvalid} to={tvalid+T}
-.meas tran cm2_valid avg par('(v(xip.xcore.y2p)+v(xip.xcore.y2n))/2') from={tvalid} to={tvalid+T}
-.meas tran cm1_final avg par('(v(xip.xcore.y1p)+v(xip.xcore.y1n))/2') from={tstop-T} to={tstop}
-.meas tran cm2_final avg par('(v(xip.xcore.y2p)+v(xip.xcore.y2n))/2') from={tstop-T} to={tstop}
+* each side on its own: an expression of vectors inside avg fails once a .control
+* block runs the analysis
+.meas tran y1p_valid avg v(xip.xcore.y1p) from={tvalid} to={tvalid+T}
+.meas tran y1n_valid avg v(xip.xcore.y1n) from={tvalid} to={tvalid+T}
+.meas tran y2p_valid avg v(xip.xcore.y2p) from={tvalid} to={tvalid+T}
+.meas tran y2n_valid avg v(xip.xcore.y2n) from={tvalid} to={tvalid+T}
+.meas tran y1p_final avg v(xip.xcore.y1p) from={tstop-T} to={tstop}
+.meas tran y1n_final avg v(xip.xcore.y1n) from={tstop-T} to={tstop}
+.meas tran y2p_final avg v(xip.xcore.y2p) from={tstop-T} to={tstop}
+.meas tran y2n_final avg v(xip.xcore.y2n) from={tstop-T} to={tstop}
+.meas tran cm1_valid param='(y1p_valid+y1n_valid)/2'
+.meas tran cm2_valid param='(y2p_valid+y2n_valid)/2'
+.meas tran cm1_final param='(y1p_final+y1n_final)/2'
+.meas tran cm2_final param='(y2p_final+y2n_final)/2'
 .meas tran cm_error_mv param='max(abs(cm1_valid-cm1_final),abs(cm2_valid-cm2_final))*1e3'
 
 * the beta multiplier's current is v(rs) over its resistor, so the ratio of v(rs) is the current's

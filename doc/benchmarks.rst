@@ -19,9 +19,21 @@ be some percent high.
    * - wake at tt
      - ``signoff sim signoff/umarel.toml wake --corner tt``
      - 140 s
-   * - hd3 at tt
+   * - hd3 at tt, 32 transfers
      - ``signoff sim signoff/umarel.toml hd3 --corner tt``
-     - 312 s
+     - 165 s (312 s with the earlier 64 transfers)
+   * - model at tt, one sample (five block decks and two 65536-point model runs)
+     - ``signoff sim signoff/umarel.toml model --corner tt --samples 0``
+     - 59 s
+   * - agree at tt (the whole IP for 270 cycles, the model's block decks, one model run)
+     - ``signoff sim signoff/umarel.toml agree --corner tt``
+     - 880 s
+   * - wake_flow (stock OpenROAD flow and OpenSTA at two corners)
+     - ``signoff sim signoff/umarel.toml wake_flow``
+     - 67 s
+   * - wake_tb and wake_reset
+     - ``signoff sim signoff/umarel.toml wake_tb`` (and ``wake_reset``)
+     - under 0.1 s each
    * - comparator_tb at tt, offset staircase of 49 steps
      - ``signoff sim signoff/umarel.toml comparator_tb --corner tt``
      - 92 s

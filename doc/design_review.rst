@@ -24,7 +24,10 @@ that run showed. A row is closed only when the named run has been made.
        signal at resonator 2's input, so resonator 1 carries only shaped noise.
      - ``tests/test_coefficients.py`` forces the difference in the ideal loop:
        0.03 to 0.19 dB lost in resonator 1, against 21 dB with the input into
-       resonator 1 alone. The snr row with mismatch needs the model (open).
+       resonator 1 alone. The model's own test (``tests/test_model.py``) forces
+       a bank difference of 1e-3 in resonator 1 and loses nothing (76.3 dB
+       against 75.6 dB ideal). The model's snr row runs ten mismatch samples at
+       every corner, with each bank's capacitors drawn at the sample.
    * - D2
      - high
      - OTA1's transfer-phase load is 2.2 to 2.8 pF and 60 degrees of margin
@@ -48,8 +51,9 @@ that run showed. A row is closed only when the named run has been made.
      - Because fs = 4 f0, the input's third harmonic aliases into the band. A
        slow input switch at ss_cold gives about -67 dBc there.
      - Input sampling branch with HD3 below -80 dBc at -6 dBFS at ss_cold.
-     - Input-branch distortion run at ss_cold, outside CI. Not run yet
-       (listed in ``signoff/pending``).
+     - ``hd3`` at every corner (own row hd3_dbc, at most -80 dBc), after the
+       bootstrapped switch of D15. The model takes the branch's third harmonic
+       from its own short run of the same branch.
    * - D5
      - medium
      - The noise budget left out the C2 tap bank and OTA1's noise gain, so the
@@ -84,6 +88,9 @@ that run showed. A row is closed only when the named run has been made.
        preset, and fits the 256 cycles after VALID.
      - ``mod`` (rows bitstream_typ, bitstream): the tone fitted over the 256
        cycles after VALID is within 0.14 dB of the input at every corner.
+       ``agree`` starts the model on the same cycle after reset with the same
+       input phase and fits the same window: 0.038 dB from the transistors at tt
+       (``signoff sim signoff/umarel.toml agree --corner tt``).
    * - D9
      - medium
      - A strobe at the rise of phi1 meets the charge sharing of C2 onto
@@ -105,6 +112,10 @@ that run showed. A row is closed only when the named run has been made.
      - ``tests/test_loop.py`` moves the fitted notch by a forced residual
        (r = 5e-3 gave -0.78 kHz against -0.72 expected); the ``res`` bench fits
        the y(n-1) coefficient of the transistor resonator (see D13).
+       ``tests/test_model.py`` forces a y(n-1) coefficient of +-0.01 in the
+       model: -1461 and +1571 Hz against -+1448 Hz. The model bench takes the
+       coefficient from its own impulse run of resonator 1 at each corner and
+       sample.
    * - D12
      - medium
      - A 256-cycle whole-core run is about 600 devices and 140,000 steps, 10 to

@@ -6,7 +6,7 @@ import pytest
 
 from umarel import model, model_bench
 from umarel.constants import FS
-from umarel.model_bench import BOLTZMANN, TCLK0, TEST_AMPLITUDE, BlockError
+from umarel.model_bench import BOLTZMANN, BRANCH_BINS, BRANCH_TONE_BIN, BRANCH_WARM_UP, TCLK0, TEST_AMPLITUDE, BlockError
 from umarel.transient import WaveformError
 
 VDD = 1.8
@@ -58,13 +58,14 @@ def clock(cycles):
 
 # branch deck
 
-def branch_file(folder, k3, phase, gain, cycles=14):
-    """Cycle n transfers gain (u + k3 u^3) plus a pedestal, u = 0.5 sin(2 pi 3/8 n + phase)."""
+def branch_file(folder, k3, phase, gain, cycles=None):
+    """Cycle n transfers gain (u + k3 u^3) plus a pedestal, u = 0.5 sin(2 pi 2/5 n + phase)."""
+    cycles = BRANCH_WARM_UP + BRANCH_BINS + 2 if cycles is None else cycles
     n = np.arange(cycles)
-    u = TEST_AMPLITUDE * np.sin(2 * np.pi * 3 / 8 * n + phase)
+    u = TEST_AMPLITUDE * np.sin(2 * np.pi * BRANCH_TONE_BIN / BRANCH_BINS * n + phase)
     delivered = gain * (u + k3 * u**3) + 0.1 * abs(gain)
     # start-up transfers, which the bench skips
-    delivered[:4] += 3 * gain
+    delivered[:BRANCH_WARM_UP] += 3 * gain
     edges = TCLK0 + n * T
 
     # p1e falls 3 ns after each edge and rises again in the clock's low half
@@ -89,8 +90,9 @@ def test_branch_recovers_hd3_and_the_sign_of_k3(tmp_path, k3, phase, gain):
 
 
 def test_branch_with_too_few_transfers_fails(tmp_path):
-    with pytest.raises(WaveformError, match="only 12 samples"):
-        model_bench.branch_figures(branch_file(tmp_path, 0.02, 0.3, 2e-13, cycles=12), VDD)
+    short = BRANCH_WARM_UP + BRANCH_BINS
+    with pytest.raises(WaveformError, match=f"only {short} samples"):
+        model_bench.branch_figures(branch_file(tmp_path, 0.02, 0.3, 2e-13, cycles=short), VDD)
 
 
 def test_branch_without_charge_fails(tmp_path):
@@ -200,7 +202,6 @@ def ota_figures(**changes):
         "ota_crossover_hz": 50e6,
         "ota_noise_density": 10e-9,
         "ota_gain_055_db": 58.0,
-        "ota_gain_070_db": 52.0,
         "ota_gain_085_db": 45.0,
     }
     figures.update(changes)
@@ -276,23 +277,23 @@ def test_switch_noise_adds_the_feeds_of_each_stage():
 @pytest.mark.parametrize(
     "gains, level",
     [
-        ((58.0, 52.0, 45.0), 0.85),
-        ((58.0, 52.0, 39.0), 0.70),
-        ((58.0, 39.0, 20.0), 0.55),
-        ((40.0, 40.0, 40.0), 0.85),
+        ((58.0, 45.0), 0.85),
+        ((58.0, 39.0), 0.55),
+        ((39.0, 20.0), 0.55),
+        ((40.0, 40.0), 0.85),
     ],
 )
 @pytest.mark.parametrize("cm_error", [0.01, -0.01])
 def test_swing_is_the_highest_level_whose_gain_holds(gains, level, cm_error):
-    ota = ota_figures(ota_gain_055_db=gains[0], ota_gain_070_db=gains[1], ota_gain_085_db=gains[2])
+    ota = ota_figures(ota_gain_055_db=gains[0], ota_gain_085_db=gains[1])
     values, _ = parameters(ota=ota, cm_error=cm_error)
     assert values["ota_swing"] == pytest.approx((level - 0.02) / VREF, rel=1e-12)
 
 
 def test_swing_without_a_level_fails():
     ota = ota_figures()
-    del ota["ota_gain_070_db"]
-    with pytest.raises(BlockError, match="ota_gain_070_db"):
+    del ota["ota_gain_085_db"]
+    with pytest.raises(BlockError, match="ota_gain_085_db"):
         parameters(ota=ota)
 
 

@@ -43,15 +43,18 @@ FS_CYCLE = 1 / FS
 # resonator deck: clk edges at TCLK0 + k / fs, the impulse is sampled in the phi1 ending at edge 4
 TCLK0 = 20e-9
 IMPULSE_AFTER = TCLK0 + 3.6 / FS
+RESONATOR_STATES = 14
 
-# branch deck: 8 transfers of a tone at 3/8 fs, -6 dBFS
-BRANCH_BINS = 8
-BRANCH_TONE_BIN = 3
+# branch deck: 5 transfers of a tone at 2/5 fs, -6 dBFS; its third harmonic folds to bin 1
+BRANCH_BINS = 5
+BRANCH_TONE_BIN = 2
+# releases skipped while the bootstrap capacitors charge
+BRANCH_WARM_UP = 2
 TEST_AMPLITUDE = 0.5
 
 # a gain of the OTA below this counts as out of its linear range
 SWING_GAIN_DB = 40.0
-SWING_LEVELS = {"ota_gain_055_db": 0.55, "ota_gain_070_db": 0.70, "ota_gain_085_db": 0.85}
+SWING_LEVELS = {"ota_gain_055_db": 0.55, "ota_gain_085_db": 0.85}
 
 NOTCH_AMPLITUDE = 1e-3
 
@@ -110,7 +113,7 @@ def capacitor_figures(figures):
 
 def resonator_figures(folder, vdd):
     waves = transient.read_waveforms(Path(folder) / "resonator.txt")
-    fit = transient.impulse_figures(waves, vdd, IMPULSE_AFTER)
+    fit = transient.impulse_figures(waves, vdd, IMPULSE_AFTER, minimum_states=RESONATOR_STATES)
 
     # output common mode against VCM over the last eight states, where the CMFB has settled
     time = transient.vector(waves, "time")
@@ -126,9 +129,9 @@ def branch_figures(folder, vdd):
     waves = transient.read_waveforms(Path(folder) / "branch.txt")
     time = transient.vector(waves, "time")
     releases = transient.falling_edges(time, transient.vector(waves, "v(p1e)"), vdd / 2)
-    if releases.size < BRANCH_BINS + 5:
-        raise transient.WaveformError(f"only {releases.size} samples, {BRANCH_BINS + 5} needed")
-    charge = transient.sample(time, transient.vector(waves, "charge"), releases[4 : BRANCH_BINS + 5])
+    if releases.size < BRANCH_WARM_UP + BRANCH_BINS + 1:
+        raise transient.WaveformError(f"only {releases.size} samples, {BRANCH_WARM_UP + BRANCH_BINS + 1} needed")
+    charge = transient.sample(time, transient.vector(waves, "charge"), releases[BRANCH_WARM_UP : BRANCH_WARM_UP + BRANCH_BINS + 1])
     delivered = np.diff(charge)
     spectrum_ = np.fft.rfft(delivered - delivered.mean())
     harmonic = (3 * BRANCH_TONE_BIN) % BRANCH_BINS

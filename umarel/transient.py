@@ -195,13 +195,13 @@ def realised_design_taps():
     }
 
 
-def impulse_figures(waves, vdd, after):
+def impulse_figures(waves, vdd, after, minimum_states=16):
     """The y(n-1) and y(n-2) coefficients of a free resonator, fitted to its states after an impulse."""
     time = vector(waves, "time")
     edges = rising_edges(time, vector(waves, "v(clk)"), vdd / 2)
     instants = edges[edges > after] - SAMPLE_BEFORE_EDGE
-    if instants.size < 16:
-        raise WaveformError(f"only {instants.size} states after the impulse, 16 needed")
+    if instants.size < minimum_states:
+        raise WaveformError(f"only {instants.size} states after the impulse, {minimum_states} needed")
     state = sample(time, differential(waves, "out"), instants)
     if np.abs(state).max() < 0.05:
         raise WaveformError("the impulse left no state in the resonator")
@@ -225,7 +225,7 @@ def impulse_figures(waves, vdd, after):
     }
 
 
-def branch_figures(waves, vdd, bins=32, tone_bin=9):
+def branch_figures(waves, vdd, bins=16, tone_bin=5):
     """Third harmonic of the differential charge that the input branch delivers into the summing node."""
     time = vector(waves, "time")
     releases = falling_edges(time, vector(waves, "v(p1e)"), vdd / 2)

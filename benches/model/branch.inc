@@ -1,10 +1,11 @@
 * Input sampling branch alone, third harmonic of a -6 dBFS tone for the model
-* A shorter copy of the hd3 bench: 8 transfers, tone at 3/8 fs, reltol 1e-4 and the
-* default charge tolerances. Its floor is near -90 dBc (the hd3 bench's is near
-* -140), far below anything that moves the model's SNR, at a third of the CPU time.
+* A shorter copy of the hd3 bench: 5 transfers, tone at 2/5 fs, reltol 1e-4. Its floor
+* is near -110 dBc (the hd3 bench's is near -140). The tight charge tolerances stay:
+* with the default ones the integrated charge picked up errors that read as -68 dBc
+* in some mismatch samples.
 
-.param fs=1.82e6 T={1/fs} tclk0=20n ftone={3/8*fs} amp={0.25*vref}
-.param tstop={tclk0+14*T}
+.param fs=1.82e6 T={1/fs} tclk0=20n ftone={2/5*fs} amp={0.25*vref}
+.param tstop={tclk0+9*T}
 
 Vdd vdd 0 {vdd}
 Vcm vcm_s 0 {vdd/2}
@@ -40,8 +41,8 @@ Cwtn topn 0 3f
 XCN topn botn umarel_r1_in
 Vsumn sumn vcmi 0
 
-.options klu reltol=1e-4 vntol=1e-6
-.tran 2n {tstop} 0 4n
+.options klu reltol=1e-4 vntol=1e-6 abstol=1e-14 chgtol=1e-16
+.tran 1n {tstop} 0 2n
 .save v(p1e) i(vsump) i(vsumn)
 .control
 run

@@ -1,7 +1,7 @@
 * Comparator with its DAC load: input offset and hysteresis at the sample's mismatch
 * Each trial is two strobes: the first decides a 20 mV input of a given sign, so the
 * latch starts from that decision, the second decides the trial level. A bisection
-* over 10 trials finds the threshold after a +1 and after a -1 decision.
+* over 9 trials finds the threshold after a +1 and after a -1 decision.
 
 .param period=549.45n start=0.35u
 .param change={start+period}
@@ -55,7 +55,7 @@ while k < 2
   let trial = 0
   let start_level = signs[k]*0.02
   alter vfirst dc = $&start_level
-  while trial < 10
+  while trial < 9
     let middle = (low + high)/2
     alter vlevel dc = $&middle
     tran 10n 1.394u

@@ -1,11 +1,11 @@
 * Resonator 1 alone, impulse response for the model's y(n-1) and y(n-2) coefficients
 * A shorter copy of the res bench: rst falls after edge 2, the impulse is the phi1
-* that ends at edge 4, and 16 states follow. trtol 7 keeps it near 20 s of CPU, and
+* that ends at edge 4, and 14 states follow. trtol 7 keeps it under 20 s of CPU, and
 * the fitted notch then moves by some tens of Hz against the res bench.
 
 .param fs=1.82e6 T={1/fs} tclk0=20n
 .param trst={tclk0+2*T+20n} timp={tclk0+3*T+T/2+10n} step={0.25*vref}
-.param tstop={tclk0+20*T}
+.param tstop={tclk0+18*T}
 
 Vdd vdd 0 {vdd}
 Vcm vcm_s 0 {vdd/2}

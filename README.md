@@ -65,7 +65,8 @@ note in `doc/failures/`. The full table of the last sign-off run is written by
 ## Set-up and use
 
 The project needs the machine's EDA tools on PATH: ngspice, Icarus Verilog, Magic,
-Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the sign-off command
+Netgen, KLayout with its Python module (`$PYTHON_EXE`), Yosys, OpenROAD and OpenSTA
+with OpenROAD-flow-scripts in `$FLOW_HOME`, and the sign-off command
 `signoff`, which is the project's sign-off. Only its last line `SIGNOFF PASS`
 means signed off; `SIGNOFF OPEN` means every miss is listed in
 `signoff/pending`. Python packages (numpy, scipy, matplotlib, pytest) are installed by
@@ -77,6 +78,13 @@ On a fresh machine these two commands do all the set-up:
 make typ     # builds the sequencer, the Python environment and the drawn leaves' extraction, then runs the whole modulator at typical
 make test    # builds the Python environment and runs the tests
 ```
+
+`make model` runs the real-number model at typical: the block simulations that set its
+parameters, then its 65536-point SNR and notch, with every parameter printed.
+`make wake` runs the sequencer's self-checking bench, its reset test and the stock
+OpenROAD flow. `make sweep`, `make spread` and `make plots` run the model's SNR
+against input level, its 100-seed spread at typical and the datasheet's curves;
+their results are recorded in `doc/model.rst`.
 
 `make signoff` runs the whole sign-off; `.ci/run` is what CI runs. `make core` draws
 resonator 1's leaves and checks them (`signoff/resonator1.toml`), `make extract`
