@@ -57,9 +57,17 @@ All of them simulate resonator 1's OTA and switch array as extracted, with their
 fingers merged (``make extract``). mod's budget is 10 minutes of CPU at tt, so it
 stays listed as mod_cpu in ``signoff/pending``.
 
-CI signs off with two jobs (``signoff run signoff/umarel.toml -j 2``). ``bash
-.ci/run`` in a clean clone of commit 73af631, started with an empty HOME,
-took 2642 s of wall time and 4884 s of user CPU on 8 cores. signoff/umarel.toml's
+CI signs off with two jobs (``signoff run signoff/umarel.toml -j 2``). With the
+model, agree and sequencer benches, the sign-off of commit c76525d's design took
+3504 s of wall time and 6631 s of user CPU (``/usr/bin/time signoff run
+signoff/umarel.toml -j 2``): 3221 s for the spec group, whose 30 model runs took
+about 17 minutes of it, and 282 s for the three planted faults. A 100-sample model
+run with three jobs shared the 8-core machine with it for its first half, so a
+machine with nothing else to do should take somewhat less.
+
+Before the model was built, ``bash .ci/run`` in a clean clone of commit 73af631,
+started with an empty HOME, took 2642 s of wall time and 4884 s of user CPU on
+8 cores. signoff/umarel.toml's
 spec group took 2402 s of it and its planted fault 171 s, so the IP's sign-off
 with two jobs took about 43 minutes, inside the 60-minute budget. CI never runs more
 than two simulations at once, so a two-core machine of the same speed should take

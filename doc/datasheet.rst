@@ -1,14 +1,26 @@
 UMAREL datasheet
 ================
 
-UMAREL converts a 455 kHz IF to a 1-bit stream at fs = 1.82 MHz. Two double-delay
-resonators shape the quantization noise away from fs/4, a StrongARM comparator
-closes the loop through a 1-bit DAC to the bench references, and a small sequencer
-brings the core out of power-down. The figures below are from the transistor
-schematics with estimated wire loads (tagged schematic); no layout is drawn yet.
+UMAREL is a 4th-order bandpass sigma-delta modulator for the 455 kHz IF of a
+digital AM receiver, on SKY130. It samples at fs = 1.82 MHz and puts its noise notch
+at fs/4, so a 10 kHz channel around 455 kHz is converted to a 1-bit stream at an
+oversampling ratio of 91. Two double-delay switched-capacitor resonators, each
+around one folded-cascode OTA, shape the quantization noise. Their notch is set by
+the clock timing, and a capacitor ratio error changes only its depth. A StrongARM
+comparator closes the loop through a 1-bit DAC to the system's references, and a
+small sequencer brings the core out of power-down in 7.6 us.
 
-Pins of the IP (``umarel``)
----------------------------
+Every figure below says how it was obtained: **model** is the real-number model
+with its parameters from block simulations at the same corner and mismatch sample,
+**extracted** is a transistor simulation with resonator 1's drawn OTA and switch
+array as extracted from their layout, and **schematic** is a transistor simulation
+of blocks that are not drawn, with estimated wire loads. Unless a row says
+otherwise, the figures come from the sign-off run ``signoff run
+signoff/umarel.toml -j 2`` of commit c76525d's design (58 minutes on the 8-core
+machine), whose table signoff writes to ``build/signoff/umarel/spec/table.md``.
+
+Pins
+----
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +57,239 @@ Pins of the IP (``umarel``)
      - output
      - 1 when resonator 2's output is positive; valid from early phi1
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Sampling clock
+     - 1.82 MHz, 50 % duty
+   * - Signal band
+     - 450 to 460 kHz
+   * - Full scale
+     - vref = 0.6 V, 0 dBFS = 0.6 V peak differential
+   * - Input source
+     - 1 kohm on each input
+   * - Sign-off corners
+     - tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V,
+       -40 C), ff_hot (ff, resistors and capacitors low, 1.98 V, 85 C)
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Kind
+   * - SNR in 10 kHz at fs/4, -6 dBFS tone at 456.04 kHz, ten mismatch samples (model)
+     - at least 66 dB
+     - 69.5 to 70.4
+     - 70.9 to 71.8
+     - 68.7 to 69.4
+     - model
+   * - SNR stretch, same runs (model)
+     - at least 72 dB (stretch)
+     - not met
+     - not met
+     - not met
+     - model
+   * - Notch centre from a -60 dBFS bitstream, ten samples (model)
+     - 454 to 456 kHz
+     - 454.8 to 455.1
+     - 454.6 to 455.2
+     - 454.3 to 455.0
+     - model
+   * - Model minus transistors, fitted tone over the same 256 cycles (agree)
+     - within 0.5 dB
+     - 0.036 dB
+     - -
+     - -
+     - model, extracted
+   * - Fitted tone minus input, 256 cycles after VALID, -6 dBFS (mod)
+     - within 1 dB
+     - -0.033 dB
+     - -0.028 dB
+     - -0.041 dB
+     - extracted
+   * - Peak resonator state over its scaled swing of 0.5 V (mod)
+     - at most 1
+     - 0.83
+     - 0.81
+     - 0.77
+     - extracted
+   * - DAC, bank and decision errors in the 256 cycles (mod)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Supply current while converting, reference excluded (mod)
+     - at most 0.5 mA
+     - 0.370 mA
+     - -
+     - -
+     - extracted
+   * - Supply current in power-down, clock stopped (pd)
+     - at most 5 uA
+     - -
+     - -
+     - 2.15 uA
+     - extracted
+   * - PD low to VALID, sequencer co-simulated (wake)
+     - at most 15 us (stretch 8 us)
+     - 7.56 us
+     - 7.56 us
+     - 7.56 us
+     - extracted
+   * - OTA output common mode at VALID, from its final value (wake)
+     - at most 20 mV
+     - 1.26 mV
+     - 1.04 mV
+     - 1.85 mV
+     - extracted
+   * - Bias current at VALID, from its final value (wake)
+     - at most 2 %
+     - 0.003 %
+     - 0.004 %
+     - 0.001 %
+     - extracted
+   * - Bias start-up after a slow supply ramp (startup)
+     - at most 15 us
+     - 1.01 us
+     - 1.14 us
+     - 1.00 us
+     - extracted
+   * - Bias output current after the ramp (startup)
+     - at least 1 uA
+     - 9.97 uA
+     - 6.89 uA
+     - 13.9 uA
+     - extracted
+   * - OTA DC gain with its resonator load (ota_ac)
+     - at least 60 dB
+     - -
+     - 70.0 dB
+     - -
+     - extracted
+   * - OTA phase margin, worse of phi1 and phi2 loads (ota_ac)
+     - at least 60 deg
+     - 88.5 deg
+     - 91.2 deg
+     - 87.6 deg
+     - extracted
+   * - CMFB loop phase margin (ota_ac, on the OTA's schematic halves)
+     - at least 45 deg
+     - 85.0 deg
+     - 85.1 deg
+     - 84.8 deg
+     - schematic
+   * - OTA settling to 0.05 % in the transfer phase (ota_step)
+     - at most 240 ns
+     - -
+     - 189 ns
+     - -
+     - extracted
+   * - Resonator 1 notch shift from its impulse response, three mismatch samples (res)
+     - within 400 Hz
+     - -173 to -165 Hz
+     - -
+     - -
+     - extracted
+   * - Input branch third harmonic at -6 dBFS (hd3)
+     - at most -80 dBc
+     - -137.8 dBc
+     - -135.3 dBc
+     - -138.9 dBc
+     - schematic
+   * - Comparator decision at 1 mV (comparator_tb)
+     - at most 20 ns
+     - 1.36 ns
+     - 2.64 ns
+     - 1.01 ns
+     - schematic
+   * - Non-overlap phi1 to phi2, shortest and longest (clockgen_tb)
+     - 3 to 15 ns
+     - 6.2 to 6.5 ns
+     - 9.6 to 10.0 ns
+     - 4.8 to 5.0 ns
+     - schematic
+   * - phi2 width (clockgen_tb)
+     - at least 245 ns
+     - 268 ns
+     - 265 ns
+     - 270 ns
+     - schematic
+   * - Sequencer: failed checks of its bench, unknown outputs after reset (wake_tb, wake_reset)
+     - 0
+     - 0 and 0
+     - -
+     - -
+     - model (logic simulation)
+   * - Sequencer through the stock flow: violations, setup and hold slack at slow and fast with 5 % derate (wake_flow)
+     - 0, at least 0, at least 0
+     - 0, 437 ns, 0.11 ns
+     - -
+     - -
+     - extracted (routed, SPEF)
+
+A dash marks a corner at which the specification does not ask for the figure.
+Resonator 2's figures come from the same runs: the model takes resonator 1's
+fitted coefficients for it, because only resonator 1 has an impulse run. The
+untrimmed comparator's offset is not a row. In ten mismatch samples at tt
+(``make mc SEED=7``, ``doc/corners.rst``) it reached -5.75 mV, above the
+project's own 4 mV bound, and the model takes each sample's offset from its own
+bisection.
+
+The noise in the model is an estimate from ``.noise``, because ngspice has no
+periodic noise analysis (``doc/model.rst``). It sets most of the distance to the
+ideal loop's 75.6 dB, and the 72 dB stretch is not met at any corner.
+
+Curves
+------
+
+.. figure:: spectrum.png
+
+   Spectrum of the model at -6 dBFS and at -60 dBFS with the parameters of the
+   nominal tt run (Hann window, 65536 points). The shaded band is the 10 kHz
+   channel.
+
+.. figure:: snr_level.png
+
+   SNR in the channel against input level at the three corners, model with each
+   corner's nominal parameters (``make sweep``).
+
+.. figure:: wake.png
+
+   Wake-up from power-down at tt, extracted, with the sequencer co-simulated
+   (``signoff sim signoff/umarel.toml wake --corner tt``). The output common modes
+   are averaged over one clock cycle.
+
+.. figure:: core.png
+
+   Resonator 1's drawn OTA (left) and switch and capacitor array (right)
+   (``make render``).
+
+Area
+----
+
+Only resonator 1's two leaves are drawn. Their areas come from the DRC and LVS run
+of ``signoff/resonator1.toml`` (``make core``): the OTA takes 14,870 um2 and the
+switch and capacitor array 124,685 um2. The other blocks have no layout yet, so
+the IP's area is not reported.
+
 Loop
 ----
 
@@ -66,98 +311,16 @@ to 4.4 ns ahead, the bank selects A and B, and the strobe after phi2 falls. Each
 bank also has a summing select. In the bank's last phi1 it falls after phi1e and
 2.3 to 3.0 ns before phi1, so the summing switch is open before any gate on the
 output side is released, and the bank's output gate opens after it. Anything that
-kicks the outputs then meets an open summing node, and no y(n-1) charge is
-handed to the next bank. One phase-gating block makes the bank-gated and CMFB
-phases for both resonators. The DAC holds the decision for resonator 2 in a
-latch that is open while phi2e is high, so its lines change early in phi2.
+kicks the outputs then meets an open summing node, and no y(n-1) charge is handed
+to the next bank. One phase-gating block makes the bank-gated and CMFB phases for
+both resonators. The DAC holds the decision for resonator 2 in a latch that is
+open while phi2e is high, so its lines change early in phi2.
 
-Blocks
-------
+Power-down and wake-up
+----------------------
 
-Each figure names its bench. The OTA, bias and comparator rows come from
-``signoff sim signoff/umarel.toml BENCH --corner CORNER``, the clock, DAC,
-power-down and notch rows from the CI run of the rebuilt logic
-(``signoff run signoff/umarel.toml -j 2``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench
-   * - OTA DC gain (dB)
-     - 69.3
-     - 69.3
-     - 67.8
-     - ota_ac
-   * - OTA phase margin, worse phase (deg)
-     - 90.2
-     - 93.3
-     - 89.4
-     - ota_ac
-   * - CMFB loop phase margin (deg)
-     - 85.1
-     - 85.2
-     - 84.9
-     - ota_ac
-   * - OTA settling to 0.05 % (ns)
-     - 140
-     - 192
-     - 109
-     - ota_step
-   * - OTA current with its bias diode (uA)
-     - 173
-     - 118
-     - 243
-     - ota_step
-   * - Bias output current (uA)
-     - 9.97
-     - 6.89
-     - 13.9
-     - startup
-   * - Non-overlap phi1 to phi2, shortest (ns)
-     - 6.2
-     - 9.6
-     - 4.8
-     - clockgen_tb
-   * - phi2 width (ns)
-     - 268
-     - 265
-     - 270
-     - clockgen_tb
-   * - Early phase lead (ns)
-     - 3.6
-     - 4.4
-     - 2.9
-     - clockgen_tb
-   * - Summing select ahead of phi1's fall (ns)
-     - 2.8
-     - 3.0
-     - 2.3
-     - clockgen_tb
-   * - Comparator decision at 1 mV (ns)
-     - 1.4
-     - 2.6
-     - 1.0
-     - comparator_tb
-   * - DAC settling to 0.01 % (ns)
-     - 20
-     - 25
-     - 15
-     - dac_tb
-   * - Power-down current, clock stopped (uA)
-     -
-     -
-     - 1.58
-     - pd
-   * - Resonator 1 notch shift from its impulse response (Hz)
-     - -131
-     - -203
-     - -128
-     - res
-
-The bias current follows temperature, so the OTA current does too; the 180 uA an
-OTA of the budget holds at tt only. The OTA's gain at the full +-0.55 V swing drops
-by 2 to 3.5 dB at the three corners, and by 8 to 11 dB at 1.62 V and 85 C.
+While pd_in is high every bias gate sits at a rail and the clock may stop. Once a
+clock edge sees pd_in low, the sequencer (``doc/sequencer.rst``) releases pd two
+edges later, holds rst four more cycles while the CMFB capacitors are preset and
+the outputs are held at VCM, and raises valid after seven settle cycles, 13 edges
+after the first. The bitstream is valid from then on.

@@ -60,8 +60,12 @@ that run showed. A row is closed only when the named run has been made.
        total is 58 uV (71.2 dB at ff_hot) and the 72 dB stretch does not close.
      - Budget corrected; the stretch needs larger capacitors and OTA current,
        decided once the first cut is measured.
-     - Model rows snr and snr_stretch, with the OTA noise from ``.noise``. The
-       model is not built yet.
+     - Model rows snr and snr_stretch, with the OTA and switch noise from
+       ``.noise`` (an estimate). Sign-off run of commit c76525d's design:
+       68.7 dB worst (ff_hot), and the stretch missed at every corner (71.8 dB
+       best, ss_cold). The noise estimate costs about 6 dB at tt
+       (``doc/model.rst``), so the stretch would need the larger capacitors and
+       OTA current of the corrected budget.
    * - D6
      - medium
      - Non-overlap from gate delays spreads 2.5 to 2.8 times over corners, so a

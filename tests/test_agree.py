@@ -8,22 +8,11 @@ from umarel import agree
 from umarel.constants import FS, TONE_FREQUENCY
 from umarel.transient import RECORD_CYCLES, WaveformError
 
-VDD = 1.8
+from waves import VDD, logic, write_waves
+
 T = 1 / FS
 TCLK0 = 20e-9
-RAMP = 1e-9
 P1E_DELAY = 3e-9
-
-
-def logic(crossings, high_first=False):
-    """Breakpoints of a logic line that crosses vdd/2 exactly at each given time."""
-    level = 1.0 if high_first else 0.0
-    times, values = [0.0], [level * VDD]
-    for crossing in crossings:
-        times += [crossing - RAMP / 2, crossing + RAMP / 2]
-        values += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    return np.array(times), np.array(values)
 
 
 def ip_file(folder, release_edge, valid_edge, cycles=None, valid=True, released=True, p1e_runs=True, seed=5):
@@ -50,13 +39,8 @@ def ip_file(folder, release_edge, valid_edge, cycles=None, valid=True, released=
             np.ravel(np.column_stack([edges + P1E_DELAY, edges + 0.52 * T])) if p1e_runs else [], high_first=True
         ),
     }
-    grid = np.union1d(np.concatenate([times for times, _ in signals.values()]), [stop])
-    grid = grid[grid <= stop]
-    columns = [grid] + [np.interp(grid, times, values) for times, values in signals.values()]
     folder.mkdir(exist_ok=True)
-    with open(folder / "ip.txt", "w") as handle:
-        handle.write(" ".join(["time", *signals]) + "\n")
-        np.savetxt(handle, np.column_stack(columns), fmt="%.15e")
+    write_waves(folder / "ip.txt", stop, signals)
     return folder, np.where(decisions == 1, 1, -1), edges
 
 

@@ -9,46 +9,16 @@ from umarel.constants import FS
 from umarel.model_bench import BOLTZMANN, BRANCH_BINS, BRANCH_TONE_BIN, BRANCH_WARM_UP, TCLK0, TEST_AMPLITUDE, BlockError
 from umarel.transient import WaveformError
 
-VDD = 1.8
+from waves import VDD, logic, steps, write_waves
+
 VREF = 0.6
 T = 1 / FS
-RAMP = 1e-9
 # one cap_mim_m3_1 unit in pF, only the ratios matter here
 UNIT = 0.075
 UNITS = {
     "r1cia": 30, "r1cib": 30, "r1c2a": 60, "r1c2b": 60, "r1in": 15, "r1dac": 15,
     "r2cia": 30, "r2cib": 30, "r2c2a": 60, "r2c2b": 60, "r2r1": 10, "r2ina": 10, "r2inb": 10, "r2dac": 10,
 }
-
-
-def logic(crossings, high_first):
-    """Breakpoints of a logic line that crosses vdd/2 exactly at each given time."""
-    level = 1.0 if high_first else 0.0
-    times, values = [0.0], [level * VDD]
-    for crossing in crossings:
-        times += [crossing - RAMP / 2, crossing + RAMP / 2]
-        values += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    return np.array(times), np.array(values)
-
-
-def steps(values, starts, span, initial=0.0):
-    """Breakpoints of an analog line that moves to values[i] over span from starts[i]."""
-    times, levels = [0.0], [initial]
-    for value, start in zip(values, starts):
-        times += [start, start + span]
-        levels += [levels[-1], value]
-    return np.array(times), np.array(levels)
-
-
-def write_waves(path, stop, signals):
-    """A wrdata file with every breakpoint as a row, so each vector is exactly piecewise linear."""
-    grid = np.union1d(np.concatenate([times for times, _ in signals.values()]), [stop])
-    grid = grid[grid <= stop]
-    columns = [grid] + [np.interp(grid, times, values) for times, values in signals.values()]
-    with open(path, "w") as handle:
-        handle.write(" ".join(["time", *signals]) + "\n")
-        np.savetxt(handle, np.column_stack(columns), fmt="%.15e")
 
 
 def clock(cycles):

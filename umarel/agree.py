@@ -7,7 +7,6 @@ after reset with the same input phase. The tone fitted in each 256-cycle window
 is compared.
 """
 
-import argparse
 import math
 import os
 import re
@@ -86,19 +85,8 @@ def transistor_window(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
-    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
-    args = parser.parse_args(argv)
-    for name in ("folder", "header", "netlist"):
-        if not getattr(args, name):
-            parser.error(f"no {name}: run under signoff or give --{name}")
-    if math.isnan(args.vdd) or math.isnan(args.vref):
-        parser.error("the supply or vref is unknown: run under signoff or give --vdd and --vref")
+    parser = model_bench.command_parser(__doc__.split("\n")[0])
+    args = model_bench.parse_command(parser, argv)
     folder = Path(args.folder)
 
     try:

@@ -247,21 +247,32 @@ def print_parameters(values, derived, blocks):
         print(f"{name} = {value:.6g}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+def command_parser(description):
+    """Arguments of a command bench, with signoff's environment as their defaults."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
-    parser.add_argument("--points", type=int, default=POINTS)
+    return parser
+
+
+def parse_command(parser, argv):
     args = parser.parse_args(argv)
     for name in ("folder", "header", "netlist"):
         if not getattr(args, name):
             parser.error(f"no {name}: run under signoff or give --{name}")
     if math.isnan(args.vdd) or math.isnan(args.vref):
         parser.error("the supply or vref is unknown: run under signoff or give --vdd and --vref")
+    return args
+
+
+def main(argv=None):
+    parser = command_parser(__doc__.split("\n")[0])
+    parser.add_argument("--points", type=int, default=POINTS)
+    args = parse_command(parser, argv)
     folder = Path(args.folder)
 
     try:

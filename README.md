@@ -27,12 +27,22 @@ clock timing and a capacitor ratio error only changes its depth.
 
 Resonator 1's OTA and its switch and capacitor array are drawn (picture below), and
 every bench that holds them simulates their extraction (tagged extracted); the other
-blocks are simulated from their schematics (tagged schematic). Each figure names the
-run that made it; "sign-off run" is `signoff run signoff/umarel.toml -j 4` on the
-committed design. The whole list of open rows is `signoff/pending`.
+blocks are simulated from their schematics (tagged schematic), and the SNR and notch
+rows are judged on the real-number model, whose parameters come from block
+simulations at the same corner and mismatch sample (tagged model). Each figure names
+the run that made it; "sign-off run" is `signoff run signoff/umarel.toml -j 2` on
+the design of commit c76525d, which ended in `SIGNOFF PASS`. The whole list of open
+items is `signoff/pending`.
 
 | Figure | Limit | Value | Kind, run |
 |---|---|---|---|
+| SNR in 10 kHz, -6 dBFS, ten mismatch samples a corner | at least 66 dB | 68.7 dB worst (ff_hot), 69.5 to 70.4 tt, 70.9 to 71.8 ss_cold | model, sign-off run (model) |
+| SNR stretch | at least 72 dB | not met, 71.8 dB best | model, same run |
+| Notch centre from a -60 dBFS bitstream, every corner and sample | 454 to 456 kHz | 454.3 to 455.2 kHz | model, same run |
+| Model minus transistors, fitted tone over the same 256 cycles, tt | within 0.5 dB | 0.036 dB | model and extracted, same run (agree) |
+| SNR and notch over 100 mismatch samples, tt | outside CI | 68.9 to 70.8 dB, 454.5 to 455.2 kHz | model, `make spread` (`doc/model.rst`) |
+| Sequencer bench, reset test | 0 failures, 0 unknowns | 0, 0 | model (logic simulation), sign-off run (wake_tb, wake_reset) |
+| Sequencer through the stock OpenROAD flow, slow and fast with 5 % derate | 0 violations, slack at least 0 | 0, setup 437 ns, hold 0.11 ns | routed, same run (wake_flow) |
 | Fitted tone minus input, 256 cycles, -6 dBFS | within 1 dB | -0.033 dB tt, -0.028 ss_cold, -0.041 ff_hot | extracted, sign-off run (mod) |
 | Peak resonator state over its scaled swing | at most 1 | 0.83 tt, 0.81 ss_cold, 0.77 ff_hot | extracted, same run |
 | DAC, bank and decision errors in the 256 cycles | 0 | 0 at every corner | extracted, same run |
@@ -47,13 +57,13 @@ committed design. The whole list of open rows is `signoff/pending`.
 | Wake-up, PD low to VALID | at most 15 us | 7.56 us (every corner) | extracted, sign-off run (wake) |
 | Output common mode at VALID | within 20 mV | 1.85 mV (ff_hot, worst) | extracted, same run |
 | Bias start-up, worse of a 100 us ramp and a 1 us step | at most 15 us | 1.01 us tt, 1.14 ss_cold, 1.00 ff_hot | extracted, same run (startup) |
-| Input branch HD3 at -6 dBFS, bootstrapped switch | at most -80 dBc | -139.2 dBc tt, -136.4 ss_cold, -139.0 ff_hot | schematic, same run (hd3) |
+| Input branch HD3 at -6 dBFS, bootstrapped switch | at most -80 dBc | -137.8 dBc tt, -135.3 ss_cold, -138.9 ff_hot | schematic, same run (hd3) |
 | Comparator decision at 1 mV | at most 20 ns | 2.64 ns (ss_cold, worst) | schematic, same run |
 | Drawn OTA: DRC, LVS, area, loop gain and margin alone | clean, matched | clean, matched, 14,870 um2, 67.8 dB, 87.6 deg (ff_hot) | extracted, `make core` |
 | Drawn switch and capacitor array: DRC, LVS, area | clean, matched | clean, matched, 124,685 um2 | extracted, `make core` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
 | CPU time of mod at tt | at most 10 minutes | 802 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
-| Whole CI with `signoff run -j 2` | under 60 minutes | 44.0 minutes of wall time on 8 cores, sign-off of the IP 43 minutes of it (81 minutes of CPU in all) | `bash .ci/run` in a clean clone |
+| Sign-off of the IP with `signoff run -j 2` | under 60 minutes | 58.4 minutes of wall time (111 minutes of CPU) on 8 cores that ran a 100-sample model run beside it for half of that time | sign-off run |
 
 Crossings of the specification's ranges, mismatch runs and bench run times are in
 `doc/corners.rst` and `doc/benchmarks.rst`, and each design failure met so far has a
@@ -61,6 +71,10 @@ note in `doc/failures/`. The full table of the last sign-off run is written by
 `signoff run` to `build/signoff/umarel/spec/table.md`.
 
 ![Resonator 1's drawn OTA (left) and switch and capacitor array (right)](doc/core.png)
+
+The datasheet (`doc/datasheet.rst`) has the model's spectrum, its SNR against input
+level and the transistor wake-up; `doc/model.rst` explains the model and records
+its runs outside CI.
 
 ## Set-up and use
 
