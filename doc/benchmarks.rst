@@ -62,8 +62,15 @@ model, agree and sequencer benches, the sign-off of commit c76525d's design took
 3504 s of wall time and 6631 s of user CPU (``/usr/bin/time signoff run
 signoff/umarel.toml -j 2``): 3221 s for the spec group, whose 30 model runs took
 about 17 minutes of it, and 282 s for the three planted faults. A 100-sample model
-run with three jobs shared the 8-core machine with it for its first half, so a
-machine with nothing else to do should take somewhat less.
+run with three jobs shared the 8-core machine with it for its first half.
+
+``bash .ci/run`` in a clean clone of commit 0ddcaf1 (the same design, with the
+datasheet), started with an empty HOME, took 4145 s of wall time and 7862 s of
+user CPU on the same machine with nothing else running. The IP's sign-off took
+4074 s of it (spec group 3795 s, faults 279 s), 68 minutes against the 60-minute
+budget, so the budget is listed as not met in ``signoff/pending``. Its CPU time was
+a fifth higher than that of the local run above for the same runs; the cause was
+not found.
 
 Before the model was built, ``bash .ci/run`` in a clean clone of commit 73af631,
 started with an empty HOME, took 2642 s of wall time and 4884 s of user CPU on

@@ -63,7 +63,7 @@ items is `signoff/pending`.
 | Drawn switch and capacitor array: DRC, LVS, area | clean, matched | clean, matched, 124,685 um2 | extracted, `make core` |
 | Ideal loop SNR at -6 dBFS with the rounded units | at least 66 dB | 75.6 dB | model (difference equations), `python3 -m umarel.coefficients --check` |
 | CPU time of mod at tt | at most 10 minutes | 802 s, not met | `/usr/bin/time signoff sim signoff/umarel.toml mod --corner tt` |
-| Sign-off of the IP with `signoff run -j 2` | under 60 minutes | 58.4 minutes of wall time (111 minutes of CPU) on 8 cores that ran a 100-sample model run beside it for half of that time | sign-off run |
+| Sign-off of the IP with `signoff run -j 2` | under 60 minutes | 68 minutes in CI (not met, listed in `signoff/pending`); 58.4 minutes in the sign-off run | `bash .ci/run` in a clean clone of commit 0ddcaf1 (69.1 minutes in all, 131 minutes of CPU); sign-off run |
 
 Crossings of the specification's ranges, mismatch runs and bench run times are in
 `doc/corners.rst` and `doc/benchmarks.rst`, and each design failure met so far has a
