@@ -65,9 +65,11 @@ plots: rtl sweep
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+JOBS ?= $(shell nproc)
+
 signoff: rtl setup extract
-	$(SIGNOFF) run signoff/resonator1.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/resonator1.toml -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # resonator 1's leaves, drawn by klayout.db scripts
 PYTHON_EXE ?= /opt/eda/bin/python3

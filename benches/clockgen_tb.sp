@@ -90,7 +90,8 @@ vcm vcm 0 {vdd/2}
 .meas tran br_3 trig v(pb) val={vdd/2} rise=1 td={c3} targ v(p2) val={vdd/2} rise=1 td={c3}
 
 * summing selects: the outgoing one falls after p1e and ahead of p1, stays low until
-* the bank swap, and the incoming one rises with its bank select; p1t follows it
+* the bank swap, and the incoming one rises with its bank select; p1t and the
+* strobe's fall follow it
 .meas tran sd_2 trig v(pbs) val={vdd/2} fall=1 td={c2} targ v(p1) val={vdd/2} fall=1 td={c2}
 .meas tran sg_2 trig v(p1e) val={vdd/2} fall=1 td={c2} targ v(pbs) val={vdd/2} fall=1 td={c2}
 .meas tran sd_3 trig v(pas) val={vdd/2} fall=1 td={c3} targ v(p1) val={vdd/2} fall=1 td={c3}
@@ -101,10 +102,12 @@ vcm vcm 0 {vdd/2}
 .meas tran tl_2 trig v(p1t) val={vdd/2} fall=1 td={c2} targ v(p1) val={vdd/2} fall=1 td={c2}
 .meas tran tg_3 trig v(pas) val={vdd/2} fall=1 td={c3} targ v(p1t) val={vdd/2} fall=1 td={c3}
 .meas tran tl_3 trig v(p1t) val={vdd/2} fall=1 td={c3} targ v(p1) val={vdd/2} fall=1 td={c3}
+.meas tran kg_2 trig v(pbs) val={vdd/2} fall=1 td={c2} targ v(strobe) val={vdd/2} fall=1 td={c2}
+.meas tran kg_3 trig v(pas) val={vdd/2} fall=1 td={c3} targ v(strobe) val={vdd/2} fall=1 td={c3}
 .meas tran hs_2 max v(pbs) from={c2+12n} to={c2+period-20n}
 .meas tran hs_3 max v(pas) from={c3+12n} to={c3+period-20n}
 
-* 10-90 % edges of every phase output
+* 10-90 % edges of every phase output and of the strobe
 .meas tran tr_p1 trig v(p1) val={0.1*vdd} rise=1 td={c2} targ v(p1) val={0.9*vdd} rise=1 td={c2}
 .meas tran tf_p1 trig v(p1) val={0.9*vdd} fall=1 td={c2} targ v(p1) val={0.1*vdd} fall=1 td={c2}
 .meas tran tr_p1b trig v(p1b) val={0.1*vdd} rise=1 td={c2} targ v(p1b) val={0.9*vdd} rise=1 td={c2}
@@ -135,6 +138,8 @@ vcm vcm 0 {vdd/2}
 .meas tran tf_pas trig v(pas) val={0.9*vdd} fall=1 td={c2} targ v(pas) val={0.1*vdd} fall=1 td={c2}
 .meas tran tr_pbs trig v(pbs) val={0.1*vdd} rise=1 td={c2} targ v(pbs) val={0.9*vdd} rise=1 td={c2}
 .meas tran tf_pbs trig v(pbs) val={0.9*vdd} fall=1 td={c2} targ v(pbs) val={0.1*vdd} fall=1 td={c2}
+.meas tran tr_strobe trig v(strobe) val={0.1*vdd} rise=1 td={c2} targ v(strobe) val={0.9*vdd} rise=1 td={c2}
+.meas tran tf_strobe trig v(strobe) val={0.9*vdd} fall=1 td={c2} targ v(strobe) val={0.1*vdd} fall=1 td={c2}
 
 * first rise after pd leaves bank A selected
 .meas tran pa_first find v(pa) at={start+period/4}
@@ -184,6 +189,8 @@ vcm vcm 0 {vdd/2}
 .meas tran sum_skew_ns param='max(abs(sr_2),abs(sr_3))*1e9'
 .meas tran tap_lag_ns param='min(tg_2,tg_3)*1e9'
 .meas tran tap_lead_ns param='min(tl_2,tl_3)*1e9'
+.meas tran strobe_lag_ns param='min(kg_2,kg_3)*1e9'
+.meas tran strobe_edge_ns param='max(tr_strobe,tf_strobe)*1e9'
 .meas tran sum_hold_v param='max(hs_2,hs_3)'
 .meas tran first_bank_ok param='(pa_first>vdd/2)*(pb_first<vdd/2)'
 .meas tran pd_high_v param='max(max(max(max(max(max(max(max(max(hi_p1,hi_p2),hi_p1e),hi_p2e),hi_pa),hi_pb),hi_pas),hi_pbs),hi_p1t),hi_strobe)'

@@ -1,4 +1,4 @@
-UMAREL OTA open-loop gain, transconductance and loop margins with resonator 1 loads
+UMAREL OTA open-loop gain, transconductance and loop margins on resonator 1's drawn array
 .include ota_rig.inc
 
 .param vcmi=0.45
@@ -15,8 +15,7 @@ vpd pd 0 0
 .subckt cmloop2 vdd vcm vcmi ib vm=0 im=0
 XA vdd 0 inp inn xp xn ib ctrl cmref 0 vdd ota_amp
 XF vdd 0 yp yn vcm ctrl cmref 0 vdd vdd 0 0 vdd ota_cmfb
-XLP yp inn vcm vcmi vdd load2
-XLN yn inp vcm vcmi vdd load2
+XL yp yn inn inp vdd vcm vcmi 0 vdd vdd 0 r1load
 vxp mp xp dc 0 ac {vm}
 vxn mn xn dc 0 ac {vm}
 vyp mp yp 0
@@ -34,8 +33,7 @@ lsp esp inp 1e9
 .subckt cmloop1 vdd vcm vcmi ib vm=0 im=0
 XA vdd 0 inp inn xp xn ib ctrl cmref 0 vdd ota_amp
 XF vdd 0 yp yn vcm ctrl cmref vdd 0 0 vdd 0 vdd ota_cmfb
-XLP yp inn vcm vcmi vdd load1
-XLN yn inp vcm vcmi vdd load1
+XL yp yn inn inp vdd vcm vcmi vdd 0 0 vdd r1load
 vxp mp xp dc 0 ac {vm}
 vxn mn xn dc 0 ac {vm}
 vyp mp yp 0
@@ -87,9 +85,16 @@ emin min 0 vol='v(vcmi)-v(mac)/2'
 save v(xd2v.xp) v(xd2v.xn) v(xd2v.yp) v(xd2v.yn) v(xd1v.xp) v(xd1v.xn) v(xd1v.yp) v(xd1v.yn) v(xc2v.xp) v(xc2v.xn) v(xc2v.yp) v(xc2v.yn) v(xc1v.xp) v(xc1v.xn) v(xc1v.yp) v(xc1v.yn)
 save v.xd2i.vxp#branch v.xd2i.vxn#branch v.xd2i.vyp#branch v.xd2i.vyn#branch v.xd1i.vxp#branch v.xd1i.vxn#branch v.xd1i.vyp#branch v.xd1i.vyn#branch v.xc2i.vxp#branch v.xc2i.vxn#branch v.xc2i.vyp#branch v.xc2i.vyn#branch v.xc1i.vxp#branch v.xc1i.vxn#branch v.xc1i.vyp#branch v.xc1i.vyn#branch
 save v(gop) v(gon) v(wop) v(won) vmop#branch vmon#branch v(vdd) v(xm.xa.tail)
+save v(xm.xa.topp) v(xg.xo.ctrl) v(xg.xo.cmref)
 op
 let headroom = v(vdd) - v(xm.xa.tail)
 echo "tail_headroom_v = $&headroom"
+let sourcevds = v(vdd) - v(xm.xa.topp)
+echo "out_source_vds_v = $&sourcevds"
+
+* CMFB control against cmref where the current balances, from the gain rig's CM servo
+let ctrloffset = (v(xg.xo.ctrl) - v(xg.xo.cmref)) * 1000
+echo "cmfb_ctrl_offset_mv = $&ctrloffset"
 
 * input offset, from the DC servo of the open-loop gain rig
 let offset = (v(gop) - v(gon)) * 1000

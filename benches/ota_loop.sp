@@ -1,4 +1,5 @@
-UMAREL OTA alone, differential loop margins and open-loop gain with resonator 1 loads
+UMAREL OTA alone, differential loop margins and open-loop gain on resonator 1's drawn array
+.include ../cells/bootstrap.spice
 .include ota_rig.inc
 
 * The bias block's output is ideal here: {ib} follows it per corner

@@ -1,42 +1,42 @@
-* Resonator 1 loads and loop-breaking rigs for the OTA benches
+* Resonator 1's drawn array and loop-breaking rigs for the OTA benches
+.include ../cells/sc_parts.spice
+.include ../cells/capacitors.spice
 
-* switches as the resonator builds them, held on
-.subckt tg a b vdd wn=20 wp=20
-XN a vdd b 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP a 0 b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends tg
-.subckt ns a b vdd w=12
-XN a vdd b 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends ns
+* Resonator 1 around one OTA with bank A in feedback and every gate held at its
+* level in the phase given by p1/p2 (phi2: C2_A and the feed-ins dump onto the
+* summing nodes; phi1: C2_A and the feed-ins sample, resonator 2 samples the outputs).
+* Bank B and C2_B float in both phases, so their plates and the boot capacitors get
+* their DC through 1 GH inductors from the levels they hold.
+.subckt r1load outp outn sump sumn vdd vcm vcmi p1 p1b p2 p2b
+XARR vdd 0 outp outn sump sumn inbp inbn vcm vcm vcm vcmi p1 p1b p1 p2 p2b p2
++ vdd 0 0 vdd vdd 0 p1 p1b p1 p2 p2b p2 0 vdd 0 0 vdd 0 0 vdd res1_array
 
-* capacitor of len/6 units, bottom plate through a gate to a, top plate through an NMOS to b
-.subckt swcap a b vdd len=6 wn=20 wp=20 wv=12
-XS1 a cb vdd tg wn={wn} wp={wp}
-XS2 ct b vdd ns w={wv}
-XC ct cb sky130_fd_pr__cap_mim_m3_1 w=6 l={len}
-Cb cb 0 {1.3e-15*len/6}
-.ends swcap
+* bootstrapped input switches, input at VCM through 1 kohm
+XSP vdd 0 0 inp inbp p1 p1b bootstrap
+XSN vdd 0 0 inn inbn p1 p1b bootstrap
+rinp inp vcm 1k
+rinn inn vcm 1k
 
-* Loads of one side in the transfer phase: CI from out to the opposite summing node,
-* C2 tap, input and DAC feed-ins from VCM into the summing node.
-.subckt load2 out sum vcm vcmi vdd wn=20 wp=20 wv=12
-XCI out sum vdd swcap len=180 wn={wn} wp={wp} wv={wv}
-XC2 vcm sum vdd swcap len=360 wn={wn} wp={wp} wv={wv}
-XCF vcm sum vdd swcap len=91 wn={wn} wp={wp} wv={wv}
-XCD vcm sum vdd swcap len=91 wn={wn} wp={wp} wv={wv}
-Cout out 0 0.2p
-Csum sum 0 0.2p
-.ends load2
+* resonator 2's feed-in on each output, its summing node at VCMI
+XLP outp lpb lpt vcmi vcm vcmi p1 p1b p1 p2 p2b p2 vdd 0 umarel_branch
+XLPC lpt lpb umarel_r2_r1
+XLN outn lnb lnt vcmi vcm vcmi p1 p1b p1 p2 p2b p2 vdd 0 umarel_branch
+XLNC lnt lnb umarel_r2_r1
 
-* Loads of one side in the hold phase: CI, the C2 tap of this resonator and the
-* feed-in of resonator 2 sampling out onto VCMI
-.subckt load1 out sum vcm vcmi vdd wn=20 wp=20 wv=12
-XCI out sum vdd swcap len=180 wn={wn} wp={wp} wv={wv}
-XC2 out vcmi vdd swcap len=360 wn={wn} wp={wp} wv={wv}
-XCN out vcmi vdd swcap len=62 wn={wn} wp={wp} wv={wv}
-Cout out 0 0.2p
-Csum sum 0 0.2p
-.ends load1
+* floating plates
+lbbp vcm xarr.cib_b_p 1e9
+lbbn vcm xarr.cib_b_n 1e9
+lbtp vcmi xarr.cib_t_p 1e9
+lbtn vcmi xarr.cib_t_n 1e9
+ltbp vcm xarr.c2b_b_p 1e9
+ltbn vcm xarr.c2b_b_n 1e9
+lttp vcmi xarr.c2b_t_p 1e9
+lttn vcmi xarr.c2b_t_n 1e9
+ebsp bsp 0 vol='v(xsp.cb)+v(vdd)'
+ebsn bsn 0 vol='v(xsn.cb)+v(vdd)'
+lbsp bsp xsp.top 1e9
+lbsn bsn xsn.top 1e9
+.ends r1load
 
 * The whole OTA with its differential loop broken at both outputs (x: OTA side,
 * y: load side); vm and im set the injected voltage and current. Its CMFB stays
@@ -45,8 +45,7 @@ Csum sum 0 0.2p
 * copy what the switched capacitors hold, so the loops are open to DC only.
 .subckt dloop2 vdd vcm vcmi ib vm=0 im=0
 XO vdd 0 inp inn xp xn ib vcm 0 vdd vdd 0 0 ota
-XLP yp inn vcm vcmi vdd load2
-XLN yn inp vcm vcmi vdd load2
+XL yp yn inn inp vdd vcm vcmi 0 vdd vdd 0 r1load
 vxp mp xp dc 0 ac {vm}
 vxn mn xn dc 0 ac {vm} 180
 vyp mp yp 0
@@ -63,8 +62,7 @@ lsp esp inp 1e9
 
 .subckt dloop1 vdd vcm vcmi ib vm=0 im=0
 XO vdd 0 inp inn xp xn ib vcm vdd 0 0 vdd 0 ota
-XLP yp inn vcm vcmi vdd load1
-XLN yn inp vcm vcmi vdd load1
+XL yp yn inn inp vdd vcm vcmi vdd 0 0 vdd r1load
 vxp mp xp dc 0 ac {vm}
 vxn mn xn dc 0 ac {vm} 180
 vyp mp yp 0
@@ -83,8 +81,7 @@ lsp esp inp 1e9
 * the differential output at vdc, so the rig also reads the gain at the edge of the swing
 .subckt gainrig vdd vcm vcmi ib op on vdc=0
 XO vdd 0 ip in op on ib vcm 0 vdd vdd 0 0 ota
-XLP op sn vcm vcmi vdd load2
-XLN on sp vcm vcmi vdd load2
+XL op on sn sp vdd vcm vcmi 0 vdd vdd 0 r1load
 ectl ectl 0 vol='v(xo.cmref)+(v(op)+v(on))/2-v(vcm)'
 lctl ectl xo.ctrl 1e9
 efb fb 0 op on 1

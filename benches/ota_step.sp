@@ -1,176 +1,167 @@
-UMAREL OTA full-swing transfer step with resonator 1 loads and real switches
+UMAREL OTA full-swing transfer step inside resonator 1
+.include ../cells/sc_parts.spice
+.include ../cells/capacitors.spice
+.include ../cells/resonator1.spice
 
-.param vcmi=0.45 tedge=1n rclk=200
-.param wtn=20 wtp=20 wns=12
-.param trst=1u tper=1.5u tw1=0.489u tw2=0.999u ncyc=4
-.param tlast={trst+ncyc*tper}
+* clk rises at edge(k) (phi2 while high); rst falls after edge 4. The DAC lines put
+* +vdac and then -vdac differential on the feed-ins in the phi1 before edges 6 and 7,
+* so the banks hold y = +0.5 V and -0.5 V, and the double-delay tap steps the output
+* from -0.5 V to +0.5 V at edge 9. That clock stays high for thigh, so phi2 is about 1 us.
+.param fs=1.82e6 T={1/fs} tclk0=20n thigh=1.05u vdac=1
+.param trst={tclk0+4*T+20n} tdac={tclk0+5*T+20n}
+.param tmeas={tclk0+9*T} tstop={tmeas+thigh-10n}
+.func edge(k) {tclk0+k*T}
 
-* supplies and references
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdd}
-vcm vcm 0 {vdd/2}
-vcmi vcmi 0 {vcmi}
-vpd pd 0 0
-vlo vlo 0 {vdd/2-0.25}
-vhi vhi 0 {vdd/2+0.25}
+* supplies and references, resonator 1 on its own supply
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 5
+Vcmi vcmi_s 0 0.45
+Rcmi vcmi_s vcmi 5
 
-* switches as the resonator builds them
-.subckt tg a b on onb vdd wn=20 wp=20
-XN a on b 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends tg
-.subckt ns a b on w=12
-XN a on b 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends ns
+* DAC lines at VCM, stepped in phi2 so each value is sampled in the phi1 after it
+Vd1p d1p_s 0 pwl(0 {vdd/2} {tdac} {vdd/2} {tdac+2n} {vdd/2+vdac/2} {tdac+T} {vdd/2+vdac/2}
++ {tdac+T+2n} {vdd/2-vdac/2} {tdac+2*T} {vdd/2-vdac/2} {tdac+2*T+2n} {vdd/2})
+Vd1n d1n_s 0 pwl(0 {vdd/2} {tdac} {vdd/2} {tdac+2n} {vdd/2-vdac/2} {tdac+T} {vdd/2-vdac/2}
++ {tdac+T+2n} {vdd/2+vdac/2} {tdac+2*T} {vdd/2+vdac/2} {tdac+2*T+2n} {vdd/2})
+Rd1p d1p_s dac1p 5
+Rd1n d1n_s dac1n 5
+Rd2p dac2p vcm 5
+Rd2n dac2n vcm 5
 
-* One side of resonator 1 around the OTA: CI from out to the opposite summing node,
-* the C2 tap that makes the step, input and DAC feed-ins that sample VCM, and the
-* C2 tap and resonator 2 feed-in that load out in phi1. Capacitors in 6 x 6 um units.
-.subckt side out sum vcm vcmi vinit vsig vdd rst rstb sel selb s sb d db t tb u ub wn=20 wp=20 wv=12
-XS1 out cb sel selb vdd tg wn={wn} wp={wp}
-XS2 ct sum sel ns w={wv}
-XS3 cb vinit rst rstb vdd tg wn=4 wp=8
-XS4 ct vcmi rst ns w=2
-XCI ct cb sky130_fd_pr__cap_mim_m3_1 w=6 l=180
-XT1 vsig kb t tb vdd tg wn={wn} wp={wp}
-XT2 kt vcmi t ns w={wv}
-XT3 kb vcm u ub vdd tg wn={wn} wp={wp}
-XT4 kt sum u ns w={wv}
-XC2 kt kb sky130_fd_pr__cap_mim_m3_1 w=6 l=360
-XF1 vcm fb s sb vdd tg wn={wn} wp={wp}
-XF2 ft vcmi s ns w={wv}
-XF3 fb vcm d db vdd tg wn={wn} wp={wp}
-XF4 ft sum d ns w={wv}
-XCF ft fb sky130_fd_pr__cap_mim_m3_1 w=6 l=91
-XD1 vcm db2 s sb vdd tg wn={wn} wp={wp}
-XD2 dt vcmi s ns w={wv}
-XD3 db2 vcm d db vdd tg wn={wn} wp={wp}
-XD4 dt sum d ns w={wv}
-XCD dt db2 sky130_fd_pr__cap_mim_m3_1 w=6 l=91
-XN1 out nb s sb vdd tg wn={wn} wp={wp}
-XN2 nt vcmi s ns w={wv}
-XCN nt nb sky130_fd_pr__cap_mim_m3_1 w=6 l=360
-XN3 out mb s sb vdd tg wn={wn} wp={wp}
-XN4 mt vcmi s ns w={wv}
-XCM mt mb sky130_fd_pr__cap_mim_m3_1 w=6 l=62
-XR1 out vcm rst rstb vdd tg wn=4 wp=8
-XR2 sum vcmi rst ns w=2
-Cout out 0 0.2p
-Csum sum 0 0.2p
-Cb1 cb 0 39f
-Cb2 kb 0 78f
-Cb3 fb 0 20f
-Cb4 db2 0 20f
-Cb5 nb 0 78f
-Cb6 mb 0 14f
-.ends side
+* input at VCM through 1 kohm a side
+Rinp inp vcm 1k
+Rinn inn vcm 1k
 
-* Phases: rst, then warm-up cycles so that the CMFB refresh settles, then the C2 tap
-* samples in the last phi1 and dumps in a phi2 of 1 us. c1 and c2 are the CMFB
-* phases, forced on by rst as the resonator does it.
-vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0)
-vp1 p1s 0 pulse(0 {vdd} {trst+5n} {tedge} {tedge} {tw1} {tper})
-vp2 p2s 0 pulse(0 {vdd} {trst+tw1+11n} {tedge} {tedge} {tw2} {tper})
-vt ts 0 pwl(0 0 {tlast+5n} 0 {tlast+5n+tedge} {vdd} {tlast+5n+tw1} {vdd} {tlast+5n+tw1+tedge} 0)
-vu us 0 pwl(0 0 {tlast+tw1+11n} 0 {tlast+tw1+11n+tedge} {vdd})
-vsel sels 0 pwl(0 0 {trst+5n} 0 {trst+5n+tedge} {vdd})
-brst0 rst0 0 v=v(rsts)
-brstb0 rstb0 0 v={vdd}-v(rsts)
-bsel0 sel0 0 v=v(sels)
-bselb0 selb0 0 v={vdd}-v(sels)
-bc10 c10 0 v=max(v(p1s),v(rsts))
-bc1b0 c1b0 0 v={vdd}-max(v(p1s),v(rsts))
-bc20 c20 0 v=max(v(p2s),v(rsts))
-bc2b0 c2b0 0 v={vdd}-max(v(p2s),v(rsts))
-bt0 t0 0 v=v(ts)
-btb0 tb0 0 v={vdd}-v(ts)
-bu0 u0 0 v=max(v(us),v(rsts))
-bub0 ub0 0 v={vdd}-max(v(us),v(rsts))
-rrst rst0 rst {rclk}
-rrstb rstb0 rstb {rclk}
-rsel sel0 sel {rclk}
-rselb selb0 selb {rclk}
-rc1 c10 c1 {rclk}
-rc1b c1b0 c1b {rclk}
-rc2 c20 c2 {rclk}
-rc2b c2b0 c2b {rclk}
-rt t0 t {rclk}
-rtb tb0 tb {rclk}
-ru u0 u {rclk}
-rub ub0 ub {rclk}
+* clock, power-down and reset with real edges
+Vclk clk_s 0 pwl(0 0
++ {edge(0)} 0 {edge(0)+1n} {vdd} {edge(0)+T/2} {vdd} {edge(0)+T/2+1n} 0
++ {edge(1)} 0 {edge(1)+1n} {vdd} {edge(1)+T/2} {vdd} {edge(1)+T/2+1n} 0
++ {edge(2)} 0 {edge(2)+1n} {vdd} {edge(2)+T/2} {vdd} {edge(2)+T/2+1n} 0
++ {edge(3)} 0 {edge(3)+1n} {vdd} {edge(3)+T/2} {vdd} {edge(3)+T/2+1n} 0
++ {edge(4)} 0 {edge(4)+1n} {vdd} {edge(4)+T/2} {vdd} {edge(4)+T/2+1n} 0
++ {edge(5)} 0 {edge(5)+1n} {vdd} {edge(5)+T/2} {vdd} {edge(5)+T/2+1n} 0
++ {edge(6)} 0 {edge(6)+1n} {vdd} {edge(6)+T/2} {vdd} {edge(6)+T/2+1n} 0
++ {edge(7)} 0 {edge(7)+1n} {vdd} {edge(7)+T/2} {vdd} {edge(7)+T/2+1n} 0
++ {edge(8)} 0 {edge(8)+1n} {vdd} {edge(8)+T/2} {vdd} {edge(8)+T/2+1n} 0
++ {edge(9)} 0 {edge(9)+1n} {vdd})
+Rclk clk_s clk 50
+Vpd pd_s 0 0
+Rpd pd_s pd 50
+Vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
+Rrst rst_s rst 50
 
-* device under test: resonator 1 OTA, CI from outp to inn and from outn to inp
-XB vdd 0 pd ib ibx bias
-vibx vdd ibx 0
-XOTA vdda 0 inp inn outp outn ib vcm c1 c1b c2 c2b pd ota
-XHP outp inn vcm vcmi vlo vhi vdd rst rstb sel selb c1 c1b c2 c2b t tb u ub side wn={wtn} wp={wtp} wv={wns}
-XHN outn inp vcm vcmi vhi vlo vdd rst rstb sel selb c1 c1b c2 c2b t tb u ub side wn={wtn} wp={wtp} wv={wns}
+* resonator 1 with its clock generator, phases and bias
+XBIAS vdd 0 pd ib1 ib2 bias
+XCLK vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab pb pbb pas pbs p1t strobe clockgen
+XPH vdd 0 p1 p1eb p2 p2eb pa pab pb pbb rst
++ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rstb phases
+XRES vdda 0 inp inn dac1p dac1n dac2p dac2n outp outn ib1 vcm vcmi
++ p1 p1b p2 p2b p1e p2e pa pab pb pbb pas pbs
++ sa sab sea da dab dea sb sbb seb db dbb deb c1 c1b c2 c2b rst rstb pd resonator1
 
-* switch on-resistance at the corner, 1 uA through each
-XRT vcm rta vdd 0 vdd tg wn={wtn} wp={wtp}
+* loads: resonator 2's tap from resonator 1, its summing node held at VCMI,
+* a PMOS diode like an OTA's on the second bias output, and the comparator's clock
+XLP outp lp_b lp_t vcmi vcm vcmi p1 p1b p1t p2 p2b p2e vdd 0 umarel_branch
+XLPC lp_t lp_b umarel_r2_r1
+XLN outn ln_b ln_t vcmi vcm vcmi p1 p1b p1t p2 p2b p2e vdd 0 umarel_branch
+XLNC ln_t ln_b umarel_r2_r1
+XMLOAD ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Cstrobe strobe 0 20f
+
+* resonator 2's bank summing switches and, as capacitance, its other gated switch gates
+XLSA1 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLSA2 vcmi pas vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLSB1 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLSB2 vcmi pbs vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cl2sa sa 0 180f
+Cl2sab sab 0 180f
+Cl2sb sb 0 180f
+Cl2sbb sbb 0 180f
+Cl2da da 0 180f
+Cl2dab dab 0 180f
+Cl2db db 0 180f
+Cl2dbb dbb 0 180f
+Cl2sea sea 0 40f
+Cl2seb seb 0 40f
+Cl2dea dea 0 40f
+Cl2deb deb 0 40f
+Cl2c1 c1 0 10f
+Cl2c1b c1b 0 10f
+Cl2c2 c2 0 10f
+Cl2c2b c2b 0 10f
+
+* bank switch on-resistance at the corner: a copy held on, 1 uA through each half
+Vrcm rcm 0 {vdd/2}
+Vrcmi rcmi 0 0.45
+XRB rcm rta rna rcmi vdd 0 vdd vdd 0 umarel_bank
 irt rta 0 1u
-XRN vcmi rna vdd ns w={wns}
 irn rna 0 1u
 
-* C2 at the corner, 60 units driven at 0.1 V/us
-vc2t c2t 0 pwl(0 0 10u 1)
-XC2T c2t 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=360
-
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
-.tran 0.1n {tlast+tw1+11n+1u} 0 1n
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear klu
+.tran 0.1n {tstop} 0 1n
 
 .control
-save v(outp) v(outn) i(vdda) v(vcm) v(rta) v(vcmi) v(rna) v(ts) v(us) i(vc2t)
+save v(outp) v(outn) v(p1) v(p2) v(vdd) v(vcm) i(vdda) v(rta) v(rna) v(rcm) v(rcmi)
+save @m.xrb.xs2.xn.msky130_fd_pr__nfet_01v8[vth]
 run
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2 - v(vcm)
-let tclk = v(ts) - v(vcm)
-let uclk = v(us) - v(vcm)
-meas tran t1e when tclk=0 fall=1
-meas tran t2 when uclk=0 rise=1
-let w1 = t1e - 300n
-let w2 = t1e - 100n
+let p1mid = v(p1) - v(vdd)/2
+let p2mid = v(p2) - v(vdd)/2
+
+* phi1 before the measured transfer, and the rise of its phi2
+meas tran t1e when p1mid=0 fall=last
+meas tran t2 when p2mid=0 rise=last
+let w1 = t1e - 100n
+let w2 = t1e - 10n
 let w3 = t2 + 930n
 let w4 = t2 + 980n
-meas tran vhold avg vod from=$&w2 to=$&t1e
+meas tran vhold avg vod from=$&w1 to=$&w2
 meas tran vfinal avg vod from=$&w3 to=$&w4
-meas tran vcmerr avg voc from=$&w2 to=$&t1e
-meas tran idd avg i(vdda) from=$&w1 to=$&t1e
-meas tran vcm0 avg v(vcm) from=$&w1 to=$&t1e
-meas tran vrta avg v(rta) from=$&w1 to=$&t1e
-meas tran vcmi0 avg v(vcmi) from=$&w1 to=$&t1e
-meas tran vrna avg v(rna) from=$&w1 to=$&t1e
-meas tran ic2 avg i(vc2t) from=$&w1 to=$&t1e
+meas tran vcmerr avg voc from=$&w1 to=$&w2
+meas tran idd avg i(vdda) from=$&w1 to=$&w2
+
+* settling into 0.05 % of the step
+let step = vfinal - vhold
+let band = 5e-4 * abs(step)
+let band10 = 10 * band
+let verr = abs(vod - vfinal)
+meas tran tset when verr=$&band cross=last
+meas tran t5 when verr=$&band10 cross=last
+let settle = (tset - t2) * 1e9
+let taun = (tset - t5) / ln(10) * 1e9
 let w5 = t2 + 100n
 let dvod = deriv(vod)
 meas tran slew max dvod from=$&t2 to=$&w5
-let verr = abs(vod - vfinal)
-meas tran tset when verr=0.5m cross=last
-meas tran t5 when verr=5m cross=last
-let settle = (tset - t2) * 1e9
-let tau = (tset - t5) / ln(10)
-let rtg = (vcm0 - vrta) / 1u
-let rns = (vcmi0 - vrna) / 1u
+
+* bank switch
+let vth = @m.xrb.xs2.xn.msky130_fd_pr__nfet_01v8[vth]
+meas tran vrta avg v(rta) from=$&w1 to=$&w2
+meas tran vrna avg v(rna) from=$&w1 to=$&w2
+meas tran vrcm avg v(rcm) from=$&w1 to=$&w2
+meas tran vrcmi avg v(rcmi) from=$&w1 to=$&w2
+meas tran vdd0 avg v(vdd) from=$&w1 to=$&w2
+meas tran vthns avg vth from=$&w1 to=$&w2
+let rtg = (vrcm - vrta) / 1u
+let rns = (vrcmi - vrna) / 1u
 let ron = rtg + rns
-let c2 = -ic2 / 1e5
-let ratio = ron * c2 / tau
+let overdrive = vdd0 - vrna - vthns
+
 let iddua = -idd * 1e6
-let step = vfinal - vhold
-let taun = tau * 1e9
+let slewvus = slew / 1e6
 let cmmv = vcmerr * 1e3
 echo "settle_ns = $&settle"
-echo "ron_ohm = $&ron"
-echo "ron_tg_ohm = $&rtg"
-echo "ron_ns_ohm = $&rns"
-echo "ron_ratio = $&ratio"
 echo "tau_ns = $&taun"
-let slewvus = slew / 1e6
-let c2pf = c2 * 1e12
-echo "c2_pf = $&c2pf"
 echo "slew_v_us = $&slewvus"
-echo "idd_ua = $&iddua"
 echo "vhold_v = $&vhold"
 echo "step_v = $&step"
 echo "cm_error_mv = $&cmmv"
+echo "idd_ua = $&iddua"
+echo "ron_ohm = $&ron"
+echo "ron_tg_ohm = $&rtg"
+echo "ron_ns_ohm = $&rns"
+echo "ns_overdrive_v = $&overdrive"
 .endc
 .end

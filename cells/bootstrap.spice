@@ -22,7 +22,7 @@ XMC top g vdd top sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMB cb sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate discharge with a cascode
-* The cascode keeps the 2.7 to 3 V of the boosted gate off a single drain. A small
+* The cascode keeps the boosted gate (2.87 V at tt, 3.09 V at ff_hot in stress) off a single drain. A small
 * discharge path closes the switch in about 1 ns, inside the 3 ns phase gap.
 XMK g vdd x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD x sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -129,7 +129,7 @@ XRDY pas pbs nready vdd vss clockgen_nor2
 * about 150 Hz of notch shift at ss_cold.
 XTAP p1b nready p1t vdd vss clockgen_nor2 wn=1 wp=2
 
-* output drivers, edges under 1.3 ns into 250 fF at ss_cold
+* output drivers, 10-90 % edges of at most 1.8 ns into 250 fF at ss_cold and 1.1 ns at tt
 XD1 u1 p1 vdd vss clockgen_drv
 XD1B x1d p1b vdd vss clockgen_drv
 XD1E v1n p1e vdd vss clockgen_drv
@@ -143,8 +143,12 @@ XDAB ga pab vdd vss clockgen_drv
 XDB gbn pb vdd vss clockgen_drv
 XDBB gb pbb vdd vss clockgen_drv
 
-* strobe is x1, high from the end of p2 until clk rises
-XDS x1n strobe vdd vss clockgen_inv wn=1 wp=2
+* The strobe rises with x1 at the end of p2, while resonator 2 is still in feedback,
+* and is held by p1t until the outgoing bank's summing select has fallen. The
+* comparator's reset kicks resonator 2's outputs, and while that bank is closed the kick
+* is frozen on its summing node as a y(n-1) term (-630 Hz at tt when the strobe was x1).
+XSN x1 p1t strobeb vdd vss clockgen_nor2 wp=1
+XDS strobeb strobe vdd vss clockgen_inv wn=1 wp=2
 
 * wire loads
 Cwclkn clkn vss 4f
@@ -169,4 +173,5 @@ Cwbkb bkb vss 3f
 Cwga ga vss 3f
 Cwgb gb vss 3f
 Cwnr nready vss 2f
+Cwsb strobeb vss 2f
 .ends clockgen

@@ -202,3 +202,167 @@ that run showed. A row is closed only when the named run has been made.
        (listed as mod_cpu, over the 10-minute budget). CI signs off with
        ``-j 2`` in about 43 minutes of a 44-minute CI run (``doc/failures/mod-run-time.rst``,
        ``doc/failures/extraction-run-time.rst``, ``doc/benchmarks.rst``).
+
+Review of the built design
+--------------------------
+
+Once every row was met, the built design was reviewed again: the circuits at
+their limits, the model and the measurements behind the binding rows, the drawn
+core and its extraction, and the configuration, CI and records. The findings
+below name the run that covers each one now. Rows whose repair comes later say
+so, and their figures stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - D18
+     - high
+     - ``ota_step`` and the OTA rigs loaded the OTA with 0.2 pF and bottom-plate
+       estimates, while the drawn array's shields put 0.43 to 0.56 pF of plate
+       capacitance on each summing-side top plate and 0.47 pF on the CI bottom
+       plate.
+     - Every OTA bench drives the drawn array's extraction. ``ota_step``
+       simulates resonator 1 itself with its clock generator and steps it from
+       -0.5 V to +0.5 V through its double-delay tap; ``ota_ac``, ``ota_loop``
+       and the model's OTA deck load the OTA with the extracted array held in
+       its phi1 and phi2 connections.
+     - ``ota_step`` at ss_cold: 259.7 ns against 240 ns, tau 30.6 ns
+       (``signoff sim signoff/umarel.toml ota_step --corner ss_cold --samples
+       0``; 198.3 ns tt, 161.2 ns ff_hot). Row ota_settling is listed as not
+       met in ``signoff/pending``; the margin is won back by a later change of
+       the OTA or the array (``doc/failures/ota-settling-drawn-array.rst``).
+       ``ota_ac`` on the same load: gain 69.95 dB and phase margin 90.75 deg at
+       ss_cold, 87.87 deg at ff_hot.
+   * - D19
+     - high
+     - Resonator 1 is drawn as two leaves whose joining wires are never
+       extracted, and 5 fF from an output to its summing node moves ``res``
+       past the 400 Hz row.
+     - Resonator 1 drawn as one cell with its summing ports facing the OTA
+       inputs and shielded summing routes, with an own coupling row.
+     - Not built yet: the resonator is still two leaves, joined ideally in
+       every bench. Listed in ``signoff/pending`` (resonator1_cell).
+   * - D20
+     - high
+     - The bootstrapped input switch overstresses its devices at ff_hot (XM7
+       2.13 to 2.46 V) and its boosted node dips below vdd at turn-off, which
+       forward-biases XMC's source junction.
+     - A stress bench of the input branch with full-scale input and power-down
+       entered in phi1; the switch repaired later.
+     - ``stress`` (new, the analog core for 12 cycles at full scale with pd
+       raised in a phi1) prints the worst device voltage and junction bias of
+       all six switches: 2.14 V tt, 2.04 V ss_cold, 2.40 V ff_hot, and a forward
+       bias of 0.71 to 0.79 V (``signoff sim signoff/umarel.toml stress --corner
+       X --samples 0``). Rows switch_voltage and switch_junction are listed as
+       not met in ``signoff/pending`` until the switch is repaired.
+   * - D21
+     - medium
+     - The comparator's reset fell 0.9 to 2.1 ns before the outgoing bank's
+       summing select, so its kick was frozen into resonator 2 as a y(n-1)
+       term (-625 Hz at tt, -949 Hz at ff_hot). No bench measured resonator 2.
+     - The strobe is x1 or p1t, so it falls only after the summing select.
+       New bench ``res2`` fits resonator 2's impulse response behind resonator
+       1 with the comparator clocked.
+     - ``clockgen_tb`` row clock_strobe_lag: 0.43 ns tt, 0.76 ss_cold, 0.32
+       ff_hot (-1.31 ns on the old cell at tt). ``res2`` row res2_notch: -48 Hz
+       tt, +90 ss_cold, -79 ff_hot, and -51 to -35 Hz over three mismatch
+       samples at tt; -629 Hz at tt with the old strobe (``signoff sim
+       signoff/umarel.toml res2 --corner X``,
+       ``doc/failures/comparator-reset-kick.rst``). The model still borrows
+       resonator 1's fit for resonator 2, which is later work (D23).
+   * - D22
+     - high
+     - The agreement row compares only the fitted tone, which no parameter that
+       sets the SNR can move by 0.5 dB.
+     - An own state-agreement row with a planted model slip.
+     - Later work. The tone row model_agreement is kept.
+   * - D23
+     - medium
+     - The model's noise is 1.2 to 1.4 dB optimistic: it leaves out the phi1
+       sample on C2, takes the switch noise below kT/C and the OTA's spot
+       density with flicker over the whole band.
+     - Per-state noise from closed-loop ``.noise`` of both phases.
+     - Later work.
+   * - D24
+     - medium
+     - The model takes resonator 1's capacitors from the schematic and no
+       summing-node parasitics.
+     - The model's capacitors come from the extraction.
+     - Later work.
+   * - D25
+     - medium
+     - The notch figure is mostly the fit's own scatter (sigma 0.24 kHz for one
+       parameter set).
+     - Fit the notch on a noiseless record or the mean of several.
+     - Later work.
+   * - D26
+     - medium
+     - The wake bench judged the common modes and the bias in a window at a
+       fixed time, so a VALID that came early was still judged late.
+     - The post script ``python3 -m umarel.wakeup`` starts both windows at the
+       measured rise of VALID.
+     - ``tests/test_wakeup.py`` moves VALID from 7.5 to 5.0 us on the same
+       settling waveforms and sees the common-mode and bias errors grow with
+       the window. ``wake`` at tt: VALID 7.557 us, 1.25 mV, 0.003 % (``signoff
+       sim signoff/umarel.toml wake --corner tt``). Closed.
+   * - D27
+     - medium
+     - The planted fault that must move a figure of the model is judged on
+       ``ota_settling``, and the model bench raises before it prints a figure.
+     - The model bench prints snr_db and the notch depth before any fit can
+       raise; the fault is judged on the model.
+     - Later work. Because ota_settling now fails without the patch (D18), the
+       fault bias_finger_missing shows nothing and is listed in
+       ``signoff/pending``.
+   * - D28
+     - low
+     - as_printed on the wake bench's cm_error_mv claimed well under 1 mV, and
+       switched off signoff's unit guard on a binding row.
+     - Key removed.
+     - ``wake`` prints cm_error_mv from its post script and no key remains.
+       Closed.
+   * - D29
+     - low
+     - Records that disagreed with the runs: review statuses, size comments,
+       a failure note, tags of the whole-IP figures, the layout picture.
+     - Each figure refreshed from a named run; tags say which cells are drawn.
+     - Size comments refreshed from named runs: bank switch 990 ohm at ss_cold
+       and VCMI switch overdrive 0.30 V (``ota_step``), output-source drain
+       voltage 0.19 V and ctrl - cmref -3.4 mV at ss_cold (``ota_ac``, which
+       does not reproduce the -11 to -16 mV found in the review's rig), clock
+       edges 1.8 ns at ss_cold (``clockgen_tb``), boosted gate 3.09 V at
+       ff_hot (``stress``); the array note gives 10 to 16.5 fF between groups
+       (``python3 -m umarel.extraction --couplings``). The README and datasheet
+       tag whole-IP figures as schematic with resonator 1's two leaves
+       extracted. The layout picture is redrawn with the drawn resonator,
+       which is later work.
+   * - D30
+     - medium
+     - CI took 57 to 69 minutes with two sign-off jobs on 8 cores, against the
+       specification's aim of 30 minutes, and the aim was listed nowhere.
+     - CI signs off with as many jobs as the machine has cores, and the aim
+       stands in ``signoff/pending`` until a clean clone meets it.
+     - ``.ci/run`` signs off with ``nproc`` jobs and prints its wall time;
+       row ci_time in ``signoff/pending`` holds the clean clone's figure.
+   * - D31
+     - medium
+     - In the closed loop resonator 1 carries a y(n-1) term of -0.0019 and
+       resonator 2 one of -0.0042 with a pole radius of 0.995, which their
+       impulse benches do not show.
+     - Find the mechanism with the state check of D22 and repair it.
+     - Later work. The strobe repair of D21 removes one kick on resonator 2;
+       its effect on the loop's terms is not measured yet.
+   * - D32
+     - high
+     - A 2048-cycle transistor record carries about 5 dB more in-band error
+       than the model, half of it an image of the tone from a bank-parity
+       v(n-2) term in resonator 1.
+     - Find the path and repair it; a long transistor record agrees with the
+       model within 1 dB.
+     - Later work.

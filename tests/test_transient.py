@@ -152,3 +152,63 @@ def test_impulse_fit_separates_offset_drive():
     assert driven["drive_mv"] == pytest.approx(13.5, abs=1e-3)
     assert driven["notch_shift_hz"] == pytest.approx(expected["notch_shift_hz"], abs=0.5)
     assert driven["notch_shift_hz"] == pytest.approx(-alpha * FS / (4 * np.pi), rel=0.01)
+
+
+def ringing_behind_resonator_1(alpha, beta, drive, ring=1e-3, cycles=48):
+    """Resonator 2 after an impulse, fed c y1(n-1) by resonator 1 ringing at fs/4 as after its reset."""
+    c = transient.realised_design_taps()["r2_c"]
+    n = np.arange(cycles)
+    y1 = ring * np.cos(np.pi * n / 2 + 0.3)
+    y2 = np.zeros(cycles)
+    y2[3] = 0.1
+    for k in range(4, cycles):
+        y2[k] = alpha * y2[k - 1] + beta * y2[k - 2] + c * y1[k - 1] + drive
+    time = np.arange(cycles * STEPS) / (STEPS * FS)
+    fraction = (time * FS) % 1.0
+    waves = {"time": time, "v(clk)": square(fraction, 0.0, 0.5)}
+    for name, values in (("y1", y1), ("y2", y2)):
+        state = held(values, time, 0.5)
+        waves[f"v({name}p)"] = VDD / 2 + state / 2
+        waves[f"v({name}n)"] = VDD / 2 - state / 2
+    return waves
+
+
+def write_wrdata(path, waves):
+    names = list(waves)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([waves[name] for name in names]), fmt="%.15e")
+
+
+def run_res2(folder, waves, capsys):
+    write_wrdata(folder / "res2.txt", waves)
+    status = transient.main(["res2", "--folder", str(folder), "--vdd", str(VDD), "--after", str(2.5 / FS)])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}, captured.err
+
+
+def test_res2_command_fits_resonator_2_behind_resonator_1(tmp_path, capsys):
+    alpha, beta = 0.0043, -0.997
+    waves = ringing_behind_resonator_1(alpha, beta, 0.002)
+    status, printed, _ = run_res2(tmp_path, waves, capsys)
+    assert status == 0
+    assert printed["alpha"] == pytest.approx(alpha, abs=1e-6)
+    assert printed["beta"] == pytest.approx(beta, abs=1e-6)
+    assert printed["drive_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert printed["pole_radius"] == pytest.approx(np.sqrt(-beta), abs=1e-6)
+    assert printed["notch_shift_hz"] == pytest.approx(-alpha * FS / (4 * np.pi), rel=0.01)
+
+    # resonator 1's ring is what the plain fit would take for a notch shift
+    plain = transient.impulse_figures(waves, VDD, 2.5 / FS, output="y2")
+    assert abs(plain["notch_shift_hz"] - printed["notch_shift_hz"]) > 20
+
+
+@pytest.mark.parametrize("missing", ["v(y2n)", "v(y1p)"])
+def test_res2_command_without_a_resonator_vector_fails(tmp_path, capsys, missing):
+    waves = ringing_behind_resonator_1(0.0043, -0.997, 0.0)
+    del waves[missing]
+    status, printed, error = run_res2(tmp_path, waves, capsys)
+    assert status == 1
+    assert printed == {}
+    assert missing[2:-1] in error

@@ -7,6 +7,9 @@ from collections import defaultdict
 from pathlib import Path
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+# plate nets of the switch and capacitor array: group, plate (top or bottom), side
+PLATE = re.compile(r"(cia|cib|c2a|c2b|in|da)_([tb])_([pn])")
+INPUT_BOTTOM = re.compile(r"inb([pn])")
 
 
 def parameters(words):
@@ -91,12 +94,47 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+def plate_group(net):
+    """(group, side) of a capacitor plate net of the array, or None for any other net."""
+    match = PLATE.fullmatch(net.lower())
+    if match:
+        return match.group(1), match.group(3)
+    match = INPUT_BOTTOM.fullmatch(net.lower())
+    return ("in", match.group(1)) if match else None
+
+
+def group_couplings(text):
+    """Coupling capacitors between plates of two different capacitor groups, largest first."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or line[0] not in "Cc":
+            continue
+        first, second = plate_group(words[1]), plate_group(words[2])
+        value = number(words[3])
+        if first and second and first != second and value is not None:
+            found.append((value, words[1], words[2]))
+    return sorted(found, reverse=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
-    parser.add_argument("target", type=Path)
+    parser.add_argument("target", type=Path, nargs="?")
+    parser.add_argument("--couplings", type=int, metavar="N",
+                        help="print the N largest couplings between capacitor groups instead of merging")
     args = parser.parse_args(argv)
     text = args.source.read_text()
+    if args.couplings:
+        found = group_couplings(text)
+        if not found:
+            print(f"error: {args.source} has no coupling between capacitor groups", file=sys.stderr)
+            return 1
+        for value, first, second in found[: args.couplings]:
+            print(f"{first} {second} {value * 1e15:.2f} fF")
+        return 0
+    if args.target is None:
+        parser.error("give the merged netlist's path, or --couplings N")
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(merge(text))
     return 0

@@ -195,22 +195,36 @@ def realised_design_taps():
     }
 
 
-def impulse_figures(waves, vdd, after, minimum_states=16):
-    """The y(n-1) and y(n-2) coefficients of a free resonator, fitted to its states after an impulse."""
+def impulse_figures(waves, vdd, after, minimum_states=16, output="out", feed=None):
+    """The y(n-1) and y(n-2) coefficients of a free resonator, fitted to its states after an impulse.
+
+    feed = (prefix, tap) names a resonator ahead of this one, whose state held at the
+    edge before adds tap times itself to each state; that known part is taken out.
+    """
     time = vector(waves, "time")
     edges = rising_edges(time, vector(waves, "v(clk)"), vdd / 2)
-    instants = edges[edges > after] - SAMPLE_BEFORE_EDGE
-    if instants.size < minimum_states:
-        raise WaveformError(f"only {instants.size} states after the impulse, {minimum_states} needed")
-    state = sample(time, differential(waves, "out"), instants)
+    index = np.flatnonzero(edges > after)
+    if index.size < minimum_states:
+        raise WaveformError(f"only {index.size} states after the impulse, {minimum_states} needed")
+    state = sample(time, differential(waves, output), edges[index] - SAMPLE_BEFORE_EDGE)
     if np.abs(state).max() < 0.05:
         raise WaveformError("the impulse left no state in the resonator")
+    target = state[2:]
+
+    # Resonator 1 keeps ringing at about 1 mV after its reset and drives resonator 2
+    # at resonance, which the fit alone would take as 150 Hz of notch shift.
+    if feed is not None:
+        prefix, tap = feed
+        if index[0] == 0:
+            raise WaveformError("no clock edge before the impulse to read the feeding resonator at")
+        fed = sample(time, differential(waves, prefix), edges[index - 1] - SAMPLE_BEFORE_EDGE)
+        target = target - tap * fed[2:]
 
     # y(n) = alpha y(n-1) + beta y(n-2) + drive, least squares over the free response
     # The constant takes the OTA's offset, which drives the resonator every cycle.
     # Without it a 1 mV mismatch offset biased alpha by 0.01 (a 1.9 kHz error).
     basis = np.column_stack([state[1:-1], state[:-2], np.ones(state.size - 2)])
-    (alpha, beta, drive), *_ = np.linalg.lstsq(basis, state[2:], rcond=None)
+    (alpha, beta, drive), *_ = np.linalg.lstsq(basis, target, rcond=None)
     if beta >= 0:
         raise WaveformError(f"beta = {beta:.4g}: the states do not ring as a resonator")
     # poles z = alpha/2 +- j sqrt(-beta - alpha^2/4); their angle away from pi/2 moves the notch
@@ -251,10 +265,10 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["mod", "res", "hd3"])
+    parser.add_argument("bench", choices=["mod", "res", "res2", "hd3"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--after", type=float, default=None, help="res: time of the impulse, s")
+    parser.add_argument("--after", type=float, default=None, help="res, res2: time of the impulse, s")
     args = parser.parse_args(argv)
     if math.isnan(args.vdd):
         parser.error("the supply is unknown: give --vdd or run under signoff (SIGNOFF_VDD)")
@@ -269,8 +283,12 @@ def main(argv=None):
             figures = branch_figures(waves, args.vdd)
         else:
             if args.after is None:
-                parser.error("res needs --after")
-            figures = impulse_figures(waves, args.vdd, args.after)
+                parser.error(f"{args.bench} needs --after")
+            if args.bench == "res2":
+                feed = ("y1", realised_design_taps()["r2_c"])
+                figures = impulse_figures(waves, args.vdd, args.after, output="y2", feed=feed)
+            else:
+                figures = impulse_figures(waves, args.vdd, args.after)
     except (WaveformError, bitstream.BitstreamError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

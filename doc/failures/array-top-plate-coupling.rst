@@ -22,7 +22,11 @@ Fix
 ---
 
 A vss shield now runs beside every channel track, every trunk and every track of
-the switch channel. The largest coupling between two groups is about 6 fF, the
-top plates carry 300 to 560 fF to vss instead, and the array grew from about
-94,000 to 124,700 um2. ``res`` at tt on the extraction gives -166 Hz (pole radius
+the switch channel, and the top plates carry 300 to 560 fF to vss instead. The
+array grew from about 94,000 to 124,700 um2. The shields do not cover the met2
+jumpers where one group's track crosses another's, and there the couplings
+between groups stay at 10 to 16.5 fF: 16.5 fF from c2a_b_p to c2b_b_p, and
+12.5 fF from c2a_t_n to c2b_t_n between top plates
+(``python3 -m umarel.extraction --couplings 12 build/extracted/res1_array.spice``
+after ``make extract``). ``res`` at tt on the extraction gives -166 Hz (pole radius
 1.0002), inside the row.

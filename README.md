@@ -25,9 +25,12 @@ clock timing and a capacitor ratio error only changes its depth.
 
 ## Results
 
-Resonator 1's OTA and its switch and capacitor array are drawn (picture below), and
-every bench that holds them simulates their extraction (tagged extracted); the other
-blocks are simulated from their schematics (tagged schematic), and the SNR and notch
+Resonator 1's OTA and its switch and capacitor array are drawn as two leaves
+(picture below), and every bench that holds them simulates their extraction. The
+bootstrapped switches, resonator 2, the comparator, the bias, the clock generator
+and the DAC are simulated from their schematics, so a whole-IP figure is tagged
+schematic, with resonator 1's two leaves extracted; "extracted" in the table below
+means those two leaves only. The SNR and notch
 rows are judged on the real-number model, whose parameters come from block
 simulations at the same corner and mismatch sample (tagged model). Each figure names
 the run that made it; "sign-off run" is `signoff run signoff/umarel.toml -j 2` on
