@@ -2,7 +2,8 @@ UMAREL bootstrapped input switches, device voltages and junction bias over a ful
 .include ../cells/umarel_core.spice
 
 * timing: clk rises at tclk0 + k T (phi2 while high). The core leaves power-down
-* after edge 1 and reset after edge 3, as the sequencer does two edges later.
+* after edge 1 and reset after edge 3. The reset is shorter than the sequencer's,
+* which the switches do not see.
 * The tone at 5/16 fs peaks in the middle of the phi1 of cycle 2, is within T/5 of
 * its peak and trough in the phi1 of cycles 5 and 7, and is at its trough when pd
 * and rst rise in the middle of the phi1 of cycle 10. Both banks of resonator 2
@@ -47,7 +48,7 @@ XCORE vdd 0 inp inn vrefp vrefn vcm vcmi clk pd rst dout umarel_core
 Cdout dout 0 20f
 
 * The turn-on dip of n and cb lasts about 50 ps. At the default trtol ngspice steps
-* over it or rings to false peaks (2.64 V on x at ff_hot), so trtol is 0.1, which
+* over it and can leave false levels (2.64 V on x at ff_hot), so trtol is 0.1, which
 * keeps every dip within 10 mV of a run with 5 ps steps at each phase edge.
 .options klu trtol=0.1
 .tran 10n {tstop}
@@ -66,7 +67,7 @@ Cdout dout 0 20f
 run
 
 * switch instances and the nets on their ports
-set instances = ( xcore.xr1.xsq xcore.xr1.xsn xcore.xr2.xhp.xia xcore.xr2.xhp.xib xcore.xr2.xhn.xia xcore.xr2.xhn.xib )
+set instances = ( xcore.xr1.xsp xcore.xr1.xsn xcore.xr2.xhp.xia xcore.xr2.xhp.xib xcore.xr2.xhn.xia xcore.xr2.xhn.xib )
 set inputs = ( inp inn inp inp inn inn )
 set plates = ( xcore.xr1.inbp xcore.xr1.inbn xcore.xr2.xhp.ina_b xcore.xr2.xhp.inb_b xcore.xr2.xhn.ina_b xcore.xr2.xhn.inb_b )
 set samples = ( xcore.p1 xcore.p1 xcore.sa xcore.sb xcore.sa xcore.sb )

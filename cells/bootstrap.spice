@@ -17,13 +17,15 @@ XMS bot g sig vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.
 XCB top cb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * hold: charge the capacitor to vdd
-* The pmos bodies sit on the boosted node, which is never below vdd in operation.
+* The pmos bodies sit on the boosted node. It dips below vdd at each turn-on at ff_hot
+* and when pd rises in phi1 (stress), which forward-biases XMC's source.
 XMC top g vdd top sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB cb sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate discharge with a cascode
-* The cascode keeps the boosted gate (2.87 V at tt, 3.09 V at ff_hot in stress) off a single drain. A small
-* discharge path closes the switch in about 1 ns, inside the 3 ns phase gap.
+* The cascode keeps the boosted gate (2.86 V at tt, 3.09 V at ff_hot in the stress
+* bench) off a single drain. A small discharge path closes the switch in about 1 ns,
+* inside the 3 ns phase gap.
 XMK g vdd x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD x sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP x pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68

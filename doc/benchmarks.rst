@@ -46,6 +46,18 @@ be some percent high.
    * - res at tt, one run
      - ``signoff sim signoff/umarel.toml res --corner tt --samples 0``
      - 102 s
+   * - ota_step at ss_cold (resonator 1 with its clock generator, one long phi2)
+     - ``signoff sim signoff/umarel.toml ota_step --corner ss_cold --samples 0``
+     - 71 s (65 s at tt)
+   * - ota_ac at tt on the drawn array
+     - ``signoff sim signoff/umarel.toml ota_ac --corner tt --samples 0``
+     - 28 s
+   * - res2 at tt, one run
+     - ``signoff sim signoff/umarel.toml res2 --corner tt --samples 0``
+     - 156 to 190 s over the three corners
+   * - stress at ff_hot (analog core, 12 cycles, trtol 0.1)
+     - ``signoff sim signoff/umarel.toml stress --corner ff_hot --samples 0``
+     - 85 s
    * - make mc SEED=7, blocks with ten samples
      - first step of ``make mc SEED=7``
      - 1955 s (16 minutes of wall time with two jobs)

@@ -257,9 +257,11 @@ so, and their figures stand in ``signoff/pending``.
        entered in phi1; the switch repaired later.
      - ``stress`` (new, the analog core for 12 cycles at full scale with pd
        raised in a phi1) prints the worst device voltage and junction bias of
-       all six switches: 2.14 V tt, 2.04 V ss_cold, 2.40 V ff_hot, and a forward
-       bias of 0.71 to 0.79 V (``signoff sim signoff/umarel.toml stress --corner
-       X --samples 0``). Rows switch_voltage and switch_junction are listed as
+       all six switches: 2.31 V tt, 2.15 V ss_cold, 2.41 V ff_hot (XM7 drain to
+       source as n dips below vss at turn-on), and a forward bias of 0.71 to
+       0.79 V on XMC's source when pd rises in phi1 (``signoff sim
+       signoff/umarel.toml stress --corner X --samples 0``; the bench runs at
+       trtol 0.1, ``doc/failures/stress-bench-step.rst``). Rows switch_voltage and switch_junction are listed as
        not met in ``signoff/pending`` until the switch is repaired.
    * - D21
      - medium
@@ -337,7 +339,7 @@ so, and their figures stand in ``signoff/pending``.
        voltage 0.19 V and ctrl - cmref -3.4 mV at ss_cold (``ota_ac``, which
        does not reproduce the -11 to -16 mV found in the review's rig), clock
        edges 1.8 ns at ss_cold (``clockgen_tb``), boosted gate 3.09 V at
-       ff_hot (``stress``); the array note gives 10 to 16.5 fF between groups
+       ff_hot (``stress``), and the boosted well that dips below vdd; the array note gives 10 to 16.5 fF between groups
        (``python3 -m umarel.extraction --couplings``). The README and datasheet
        tag whole-IP figures as schematic with resonator 1's two leaves
        extracted. The layout picture is redrawn with the drawn resonator,
