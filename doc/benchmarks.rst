@@ -69,7 +69,14 @@ All of them simulate resonator 1's OTA and switch array as extracted, with their
 fingers merged (``make extract``). mod's budget is 10 minutes of CPU at tt, so it
 stays listed as mod_cpu in ``signoff/pending``.
 
-CI signs off with two jobs (``signoff run signoff/umarel.toml -j 2``). With the
+CI now signs off with as many jobs as the machine has cores. ``bash .ci/run`` in
+a clean clone of commit 6157b90, started with an empty HOME, took 1577 s (26.3
+minutes) of wall time and 9553 s of user CPU on 8 cores: 1551 s up to the end of
+the IP's sign-off (spec group 1310 s, faults 184 s) and the tests after it. That
+meets the specification's 30-minute aim. Its 9553 s of CPU would need at least
+80 minutes on a two-core machine; that was not measured.
+
+Earlier, CI signed off with two jobs (``signoff run signoff/umarel.toml -j 2``). With the
 model, agree and sequencer benches, the sign-off of commit c76525d's design took
 3504 s of wall time and 6631 s of user CPU (``/usr/bin/time signoff run
 signoff/umarel.toml -j 2``): 3221 s for the spec group, whose 30 model runs took

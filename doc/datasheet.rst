@@ -14,10 +14,16 @@ Every figure below says how it was obtained: **model** is the real-number model
 with its parameters from block simulations at the same corner and mismatch sample,
 **extracted** is a transistor simulation with resonator 1's drawn OTA and switch
 array as extracted from their layout, and **schematic** is a transistor simulation
-of blocks that are not drawn, with estimated wire loads. Unless a row says
-otherwise, the figures come from the sign-off run ``signoff run
-signoff/umarel.toml -j 2`` of commit c76525d's design (58 minutes on the 8-core
-machine), whose table signoff writes to ``build/signoff/umarel/spec/table.md``.
+of blocks that are not drawn, with estimated wire loads. Only those two leaves are
+drawn, so every whole-IP figure (mod, wake, pd, startup, res, res2, stress, agree)
+comes from a run that also simulates the bootstrapped switches, resonator 2, the
+comparator, the bias, the clock generator and the DAC from their schematics;
+signoff tags such a run schematic, and "extracted" below means that resonator 1's
+two leaves were extracted in it. Unless a row says
+otherwise, the figures come from the sign-off run of ``bash .ci/run`` in a clean
+clone of commit 6157b90 (``signoff run signoff/umarel.toml -j 8``, 26 minutes on
+the 8-core machine, ending in ``SIGNOFF OPEN``), whose table signoff writes to
+``build/signoff/umarel/spec/table.md``.
 
 Pins
 ----
@@ -96,39 +102,39 @@ Electrical characteristics
      - Kind
    * - SNR in 10 kHz at fs/4, -6 dBFS tone at 456.04 kHz, ten mismatch samples (model)
      - at least 66 dB
-     - 69.5 to 70.4
-     - 70.9 to 71.8
-     - 68.7 to 69.4
+     - 70.3 to 71.3
+     - 70.4 to 72.2
+     - 69.3 to 70.6
      - model
    * - SNR stretch, same runs (model)
      - at least 72 dB (stretch)
      - not met
-     - not met
+     - 2 of 10 samples
      - not met
      - model
    * - Notch centre from a -60 dBFS bitstream, ten samples (model)
      - 454 to 456 kHz
-     - 454.8 to 455.1
-     - 454.6 to 455.2
-     - 454.3 to 455.0
+     - 454.7 to 455.1
+     - 454.8 to 455.3
+     - 454.5 to 455.0
      - model
    * - Model minus transistors, fitted tone over the same 256 cycles (agree)
      - within 0.5 dB
-     - 0.036 dB
+     - 0.034 dB
      - -
      - -
      - model, extracted
    * - Fitted tone minus input, 256 cycles after VALID, -6 dBFS (mod)
      - within 1 dB
-     - -0.033 dB
-     - -0.028 dB
-     - -0.041 dB
+     - -0.030 dB
+     - -0.031 dB
+     - -0.037 dB
      - extracted
    * - Peak resonator state over its scaled swing of 0.5 V (mod)
      - at most 1
-     - 0.83
-     - 0.81
-     - 0.77
+     - 0.80
+     - 0.80
+     - 0.79
      - extracted
    * - DAC, bank and decision errors in the 256 cycles (mod)
      - 0
@@ -154,11 +160,11 @@ Electrical characteristics
      - 7.56 us
      - 7.56 us
      - extracted
-   * - OTA output common mode at VALID, from its final value (wake)
+   * - OTA output common mode in the cycle after VALID, from its final value (wake)
      - at most 20 mV
-     - 1.26 mV
-     - 1.04 mV
-     - 1.85 mV
+     - 1.44 mV
+     - 1.16 mV
+     - 2.19 mV
      - extracted
    * - Bias current at VALID, from its final value (wake)
      - at most 2 %
@@ -181,32 +187,50 @@ Electrical characteristics
    * - OTA DC gain with its resonator load (ota_ac)
      - at least 60 dB
      - -
-     - 70.0 dB
+     - 69.95 dB
      - -
      - extracted
    * - OTA phase margin, worse of phi1 and phi2 loads (ota_ac)
      - at least 60 deg
-     - 88.5 deg
-     - 91.2 deg
-     - 87.6 deg
+     - 88.6 deg
+     - 90.8 deg
+     - 87.9 deg
      - extracted
    * - CMFB loop phase margin (ota_ac, on the OTA's schematic halves)
      - at least 45 deg
-     - 85.0 deg
-     - 85.1 deg
-     - 84.8 deg
+     - 85.8 deg
+     - 87.0 deg
+     - 85.6 deg
      - schematic
    * - OTA settling to 0.05 % in the transfer phase (ota_step)
      - at most 240 ns
      - -
-     - 189 ns
+     - 259.7 ns, not met
      - -
      - extracted
    * - Resonator 1 notch shift from its impulse response, three mismatch samples (res)
      - within 400 Hz
-     - -173 to -165 Hz
+     - -174 to -90 Hz
      - -
      - -
+     - extracted
+   * - Resonator 2 notch shift behind resonator 1, comparator clocked, three mismatch samples (res2)
+     - within 400 Hz
+     - -51 to -35 Hz
+     - +90 Hz (nominal)
+     - -79 Hz (nominal)
+     - extracted
+   * - Bootstrapped switch, corner supply + 50 mV less the largest device voltage (stress)
+     - at least 0 mV
+     - -464 mV, not met
+     - -481 mV, not met
+     - -378 mV, not met
+     - extracted
+   * - Bootstrapped switch, 0.3 V less the largest junction forward bias (stress)
+     - at least 0 mV
+     - -470 mV, not met
+     - -409 mV, not met
+     - -486 mV, not met
      - extracted
    * - Input branch third harmonic at -6 dBFS (hd3)
      - at most -80 dBc
@@ -246,8 +270,10 @@ Electrical characteristics
      - extracted (routed, SPEF)
 
 A dash marks a corner at which the specification does not ask for the figure.
-Resonator 2's figures come from the same runs: the model takes resonator 1's
-fitted coefficients for it, because only resonator 1 has an impulse run. The
+The model still takes resonator 1's fitted coefficients for resonator 2, although
+resonator 2 now has its own impulse run (res2). The res2 figures at ss_cold and
+ff_hot are nominal runs (``signoff sim signoff/umarel.toml res2 --corner X
+--samples 0``). The
 untrimmed comparator's offset is not a row. In ten mismatch samples at tt
 (``make mc SEED=7``, ``doc/corners.rst``) it reached -5.75 mV, above the
 project's own 4 mV bound, and the model takes each sample's offset from its own
@@ -312,7 +338,10 @@ bank also has a summing select. In the bank's last phi1 it falls after phi1e and
 2.3 to 3.0 ns before phi1, so the summing switch is open before any gate on the
 output side is released, and the bank's output gate opens after it. Anything that
 kicks the outputs then meets an open summing node, and no y(n-1) charge is handed
-to the next bank. One phase-gating block makes the bank-gated and CMFB phases for
+to the next bank. The strobe rises when phi2 falls, so the comparator decides
+while resonator 2 is still in feedback, and it falls (resetting the comparator)
+only after the outgoing summing select, because the reset kicks resonator 2's
+outputs. One phase-gating block makes the bank-gated and CMFB phases for
 both resonators. The DAC holds the decision for resonator 2 in a latch that is
 open while phi2e is high, so its lines change early in phi2.
 

@@ -34,8 +34,9 @@ that run showed. A row is closed only when the named run has been made.
        needs 9 time constants to 0.05 %, so a 0.28 mS OTA settles in 290 to
        340 ns against 240 ns.
      - gm at least 0.45 mS into the real load at ss_cold, up to 180 uA an OTA.
-     - ``ota_step`` at ss_cold (row ota_settling): 192 ns, gm 0.55 mS, at
-       118 uA.
+     - ``ota_step`` at ss_cold (row ota_settling), now on resonator 1's
+       drawn array: 259.7 ns, not met (see D18); gm 0.556 mS (``ota_ac``) at
+       118 uA, in the sign-off run of commit 6157b90.
    * - D3
      - high
      - At ss_cold VDD/2 is 0.81 V with thresholds near 0.7 V, so an NMOS input
@@ -43,9 +44,9 @@ that run showed. A row is closed only when the named run has been made.
        band at VCM.
      - VCMI = 0.45 V on summing nodes and top plates, PMOS-input folded cascode,
        NMOS switches on VCMI nodes, lvt transmission gates at signal level.
-     - ``ota_ac`` at ss_cold: 69.3 dB, tail headroom 0.46 V. ``ota_step``
-       prints R_on 604 ohm for the C2 path, R_on C2 at 0.14 of the OTA time
-       constant.
+     - ``ota_ac`` at ss_cold on the drawn array: 69.95 dB, tail headroom
+       0.46 V. ``ota_step`` prints 990 ohm for the bank switch in series at
+       ss_cold and 0.30 V of overdrive for the VCMI switch.
    * - D4
      - medium
      - Because fs = 4 f0, the input's third harmonic aliases into the band. A
@@ -101,7 +102,9 @@ that run showed. A row is closed only when the named run has been made.
        resonator 2's output, so the comparator offset acts ten times larger.
      - Strobe at the fall of phi2.
      - Swing rows at every corner; ``clockgen_tb`` prints strobe_delay_ns
-       (0.2 to 0.7 ns after phi2 falls). The mismatch run at tt is not made yet.
+       (0.2 to 0.7 ns after phi2 falls). ``make mc SEED=7`` ran ``mod`` with two
+       mismatch samples at tt: tone error within 0.035 dB, peaks 0.80
+       (``doc/corners.rst``).
    * - D10
      - medium
      - Phase margin measured in phi2 alone; in hold the feedback factor is about
@@ -125,8 +128,9 @@ that run showed. A row is closed only when the named run has been made.
      - A 256-cycle whole-core run is about 600 devices and 140,000 steps, 10 to
        35 minutes a corner on one thread.
      - Budget of 10 minutes a corner for ``mod``; run times recorded.
-     - See D17: 629 s of CPU at tt, just over the budget
-       (``doc/failures/mod-run-time.rst``).
+     - See D17: 802 s of CPU at tt with resonator 1's leaves extracted, over
+       the budget and listed as mod_cpu (``doc/failures/mod-run-time.rst``,
+       ``doc/benchmarks.rst``).
    * - D13
      - high
      - A fixed coupling of x CI from an OTA output to its own summing node
@@ -187,8 +191,9 @@ that run showed. A row is closed only when the named run has been made.
        changes early in phi2 and both edges give the same value. ``mod``
        prints dac1_errors, dac2_errors, bank_slips, decision_errors and the
        fitted taps of both resonators beside their design values.
-     - ``mod`` at every corner in the CI run: every count zero (rows loop_dac1
-       to loop_decisions), peaks 0.80 tt, 0.77 ss_cold, 0.78 ff_hot (rows
+     - ``mod`` at every corner in the sign-off run of commit 6157b90: every
+       count zero (rows loop_dac1 to loop_decisions), peaks 0.80 tt, 0.80
+       ss_cold, 0.79 ff_hot (rows
        swing_typ, swing); ``dac_tb`` row dac_hold
        (``doc/failures/dac2-wrong-edge.rst``). Closed.
    * - D17
@@ -200,7 +205,8 @@ that run showed. A row is closed only when the named run has been made.
      - 610 MOSFETs; ``mod`` at tt took 629 s of CPU on the schematic and
        802 s with resonator 1's leaves extracted and their fingers merged
        (listed as mod_cpu, over the 10-minute budget). CI signs off with
-       ``-j 2`` in about 43 minutes of a 44-minute CI run (``doc/failures/mod-run-time.rst``,
+       one job a core, and a clean clone's CI took 26.3 minutes on 8 cores
+       (see D30) (``doc/failures/mod-run-time.rst``,
        ``doc/failures/extraction-run-time.rst``, ``doc/benchmarks.rst``).
 
 Review of the built design
@@ -350,8 +356,10 @@ so, and their figures stand in ``signoff/pending``.
        specification's aim of 30 minutes, and the aim was listed nowhere.
      - CI signs off with as many jobs as the machine has cores, and the aim
        stands in ``signoff/pending`` until a clean clone meets it.
-     - ``.ci/run`` signs off with ``nproc`` jobs and prints its wall time;
-       row ci_time in ``signoff/pending`` holds the clean clone's figure.
+     - ``.ci/run`` signs off with ``nproc`` jobs and prints its wall time. In a
+       clean clone of commit 6157b90 with an empty HOME it took 26.3 minutes on
+       8 cores (1551 s to the end of the sign-off, 9553 s of CPU), inside the
+       30-minute aim, so the aim is no longer listed. Closed.
    * - D31
      - medium
      - In the closed loop resonator 1 carries a y(n-1) term of -0.0019 and
