@@ -57,7 +57,7 @@ be some percent high.
      - 156 to 190 s over the three corners
    * - stress at ff_hot (analog core, 12 cycles, trtol 0.1)
      - ``signoff sim signoff/umarel.toml stress --corner ff_hot --samples 0``
-     - 85 s
+     - 85 s alone, 105 to 131 s at the three corners beside other runs
    * - make mc SEED=7, blocks with ten samples
      - first step of ``make mc SEED=7``
      - 1955 s (16 minutes of wall time with two jobs)
