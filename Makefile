@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # post scripts run as python3 from the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core model wake sweep split spread plots long clean
+.PHONY: all setup rtl typ test signoff coefficients corners mc layout extract render core model wake sweep split spread plots long long-summary clean
 
 all: rtl setup
 
@@ -121,9 +121,14 @@ mc: rtl setup extract
 		--seed $(SEED) -j 2 --out $(BUILD)/mc/blocks-$(SEED)
 	$(SIGNOFF) sim benches/mc.toml mod --corner tt --samples 2 --seed $(SEED) -j 2 --out $(BUILD)/mc/mod-$(SEED)
 
-# outside CI: 2048 cycles of the whole IP at typical against the model on the same record
+# outside CI: 2048 cycles of the whole IP at typical against the model on the same record,
+# one record a tone phase (PHASE in degrees); long-summary combines the records made
+PHASE ?= 0
 long: rtl setup extract
-	$(SIGNOFF) sim benches/long.toml long --corner tt --samples 0 --out $(BUILD)/long
+	$(SIGNOFF) sim benches/long.toml long --corner tt --samples 0 -D phase=$(PHASE) --out $(BUILD)/long-$(PHASE)
+
+long-summary: setup
+	$(PYTHON) -m umarel.longrecords $(wildcard $(BUILD)/long-*/)
 
 coefficients: setup
 	$(PYTHON) -m umarel.coefficients --write

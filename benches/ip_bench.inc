@@ -1,5 +1,6 @@
 * Bench around the whole IP: supply, references, input, clock and power-down request
-* The including deck sets fs, T, tclk0, tpdin, ftone, amp and clock (1 runs the clock, 0 stops it).
+* The including deck sets fs, T, tclk0, tpdin, ftone, amp, tonephase (the tone's phase at t = 0,
+* in degrees) and clock (1 runs the clock, 0 stops it).
 
 Vdd vdd 0 {vdd}
 Vcm vcm_s 0 {vdd/2}
@@ -12,9 +13,9 @@ Vrefn vrefn_s 0 {vdd/2-vref/2}
 Rrefn vrefn_s vrefn 5
 
 * differential tone, 1 kohm a side
-Vinp inp_s 0 sin({vdd/2} {amp} {ftone} 0)
+Vinp inp_s 0 sin({vdd/2} {amp} {ftone} 0 0 {tonephase})
 Rinp inp_s inp 1k
-Vinn inn_s 0 sin({vdd/2} {-amp} {ftone} 0)
+Vinn inn_s 0 sin({vdd/2} {-amp} {ftone} 0 0 {tonephase})
 Rinn inn_s inn 1k
 
 * clock and power-down request with real edges

@@ -5,7 +5,7 @@ UMAREL modulator, whole IP converting a -6 dBFS tone at fs/4 + 1 kHz through 1 k
 * first to see it low and the sequencer raises valid at edge 14; the window is
 * the 256 cycles after that
 .param fs=1.82e6 T={1/fs} tclk0=20n tpdin=50n
-.param ftone={16421/65536*fs} amp={0.25*vref}
+.param ftone={16421/65536*fs} amp={0.25*vref} tonephase=0
 .param tvalid={tclk0+14*T} ncycles=256
 .param tstop={tvalid+(ncycles+2)*T}
 

@@ -3,7 +3,7 @@ UMAREL power-down current with the clock stopped
 
 * pd_in stays high and the clock is held low for the whole run
 .param fs=1.82e6 T={1/fs} tclk0=20n clock=0
-.param tpdin=1 ftone={16421/65536*fs} amp=0
+.param tpdin=1 ftone={16421/65536*fs} amp=0 tonephase=0
 .include ip_bench.inc
 
 .options klu

@@ -6,7 +6,7 @@ UMAREL wake-up from power-down, sequencer co-simulated
 * the bias over the cycle that starts at the measured rise of valid, and the final
 * ones over the last cycle.
 .param fs=1.82e6 T={1/fs} tclk0=20n clock=1
-.param tpdin={tclk0+6*T+T/4} ftone={16421/65536*fs} amp=0
+.param tpdin={tclk0+6*T+T/4} ftone={16421/65536*fs} amp=0 tonephase=0
 .param tstop={tclk0+50*T}
 .include ip_bench.inc
 

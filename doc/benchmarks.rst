@@ -24,13 +24,16 @@ be some percent high.
      - 165 s (312 s with the earlier 64 transfers)
    * - model at tt, one sample (eight block decks with the array, noise and resonator 2 decks, two 65536-point model runs)
      - ``signoff sim signoff/umarel.toml model --corner tt --samples 0``
-     - 108 s (59 s with the five decks before)
+     - 108 s (59 s with the five decks before); with the block decks in two lanes, 121 s of user CPU in 81 s of wall time, on a machine running other benches
    * - agree at tt (the whole IP for 270 cycles, the model's block decks, one model run, 325 short driven model runs)
      - ``signoff sim signoff/umarel.toml agree --corner tt``
      - 1012 s (880 s before)
    * - long record at tt (the whole IP for 2062 cycles, then as agree)
      - ``make long``
-     - about 2 hours of ngspice CPU for each of the two records (2 h 3 min of wall time for the second, on a machine running other benches), read from the process list and not timed with ``/usr/bin/time``
+     - about 2 hours of ngspice CPU for each of the first two records (2 h 3 min of wall time for the second, on a machine running other benches); for the eight records at tone phases 0 to 315 degrees, run side by side on the 8-core machine with the clean-clone CI sharing it for their last hour, the last readings before each ngspice ended were 2 h 24 min to 2 h 25 min of CPU, in about 3 h 5 min to 3 h 20 min of wall time, four of them paused for 10 minutes and the other four for 25 minutes while CI ran; all read from the process list and not timed with ``/usr/bin/time``
+   * - make long-summary on eight records (256 noiseless model records for the expectation)
+     - ``make long-summary``
+     - 31 s of user CPU
    * - wake_flow (stock OpenROAD flow and OpenSTA at two corners)
      - ``signoff sim signoff/umarel.toml wake_flow``
      - 67 s

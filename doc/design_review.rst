@@ -356,9 +356,15 @@ so, and their figures stand in ``signoff/pending``.
        fit can refuse. bias_finger_missing moves neither model row past its
        limit (69.3 dB and 455.02 kHz at ss_cold with the patch), so it stays on
        ota_settling and in ``signoff/pending``; a new planted slip,
-       ``boost_plate_grounded``, takes the model's snr to 13.5 dB at ss_cold,
-       but its fault entry did not finish inside signoff's 60 minutes in CI, so
-       it is left out and listed (``snr_fault``).
+       ``boost_plate_grounded``, takes the model's snr to 13.5 dB at ss_cold
+       and is the snr row's fault entry. Its first entry did not finish inside
+       signoff's 60 minutes in CI; the model bench now runs its block decks in
+       two lanes (about a minute a sample), and the entry is back in
+       ``signoff/umarel.toml``. In the clean-clone CI run of commit cdafb61 it
+       ran in about 39 minutes and 28 of 30 runs gave 13.3 to 45.8 dB, but two
+       gave no value (a resonator impulse under the fit's guard at ss_cold, the
+       OTA deck's operating point at ff_hot), so it is not counted as caught and
+       is listed (``umarel:faults:boost_plate_grounded``).
    * - D28
      - low
      - as_printed on the wake bench's cm_error_mv claimed well under 1 mV, and
@@ -416,4 +422,4 @@ so, and their figures stand in ``signoff/pending``.
        bottom plates coupled 0.2 to 2.2 fF (net, differential) into the floating
        top plates of the banks and C2 taps. Rerouted, they couple 0.003 to 0.062
        fF; resonator 1's v(n-2) term fell from +4.1e-4 (bank part +1.4e-4) to
-       +4e-5 (+6e-5), and its fitted loop from 70.8 to 74.8 dB. The 2048-cycle record of the first drawing gave 71.04 dB and an image at -72.6 dBc on the transistors (``doc/model.rst``); the repaired design's record gives 74.47 dB and -85.1 dBc against the model's 76.36 dB and -100.4 dBc on the same record (1.89 dB apart, past the 1 dB aimed at and listed), while over 65536 cycles the transistors' fitted loop and the noiseless model give 75.19 and 75.58 dB.
+       +4e-5 (+6e-5), and its fitted loop from 70.8 to 74.8 dB. The 2048-cycle record of the first drawing gave 71.04 dB and an image at -72.6 dBc on the transistors (``doc/model.rst``); the repaired design's record gives 74.47 dB and -85.1 dBc against the model's 76.36 dB and -100.4 dBc on the same record (1.89 dB apart), while over 65536 cycles the transistors' fitted loop and the noiseless model give 75.19 and 75.58 dB. Eight records at tone phases 0 to 315 degrees (``make long PHASE=P``, ``make long-summary``) give 75.40 dB on the transistors against the model's 73.70 dB on the same records and 74.20 dB over 256 phases: 1.70 and 1.20 dB apart, past the 1 dB aimed at and listed (``long_record_agreement``); an eight-record figure scatters by 0.85 dB on the model, so 1 dB at two sigma needs about 24 transistor records against the model's expectation.

@@ -57,7 +57,11 @@ the first record and the notch's fitted depth and ``notch_khz`` from the second,
 with every parameter and the block figures they came from. ``r1_zero_khz`` and
 ``r2_zero_khz`` are the frequencies of each resonator's poles computed from the
 parameters. Each run folder keeps ``tone.params``, the parameter file of the first
-run.
+run. The block decks run in two lanes, each deck in its own folder on one ngspice
+thread: resonator 2's deck (53 s of CPU at tt) in one, the other seven in turn in the
+other (about 61 s together). On ``signoff sim signoff/umarel.toml model --corner tt
+--samples 0`` the two-lane bench printed the same figures as the serial one, line for
+line, in 81 s of wall time and 121 s of user CPU on a machine running other benches.
 
 .. list-table::
    :header-rows: 1
@@ -356,16 +360,52 @@ resonator 1 v(n-2), bank part          +3.9e-5, +6.3e-5
 state rms, resonators 1 and 2 (vref)   0.00136, 0.00058
 =====================================  =============  ==========================
 
-On the same record the model is 1.89 dB above the transistors, which misses the
-1 dB that the record was meant to show, and the miss is listed in
-``signoff/pending``. A single 2048-cycle record is a poor judge of it: the same
-model parameters over nine 2048-cycle records that start 2048 cycles apart give
-72.3 to 79.8 dB (76.5 dB as a mean of powers), and the transistor record lies
-inside that range. Over 65536 cycles the transistors' fitted equations give
-75.19 dB against the model's 75.58 dB, 0.4 dB apart. The remaining image, 15 dB
-above the model's, comes from the banks' difference in resonator 1's y(n-2)
-factor and its leftover v(n-2) bank part, which the model does not carry
-(``state_r1_bank``).
+On that one record the model is 1.89 dB above the transistors. A single 2048-cycle
+record is a poor judge of the model: the same model parameters over nine 2048-cycle
+records that start 2048 cycles apart give 72.3 to 79.8 dB (76.5 dB as a mean of
+powers), and over 65536 cycles the transistors' fitted equations give 75.19 dB
+against the model's 75.58 dB, 0.4 dB apart.
+
+Eight records at tone phases 0 to 315 degrees in steps of 45 (``make long
+PHASE=P`` for each, then ``make long-summary``, ``umarel/longrecords.py``) take the
+in-band error of more records. Each starts 8 cycles after the release of reset, as
+the first one does. The summary sums tone, noise and image powers over the records,
+and runs the model, noiseless and with the first run's parameters, over 256 records
+at evenly spaced phases for its expectation and for the scatter of a figure made of
+eight records:
+
+=============================================  =============  ===========================
+figure (make long-summary, eight records)      transistors    model
+=============================================  =============  ===========================
+single records (dB)                            73.21 to 78.99 70.54 to 79.29 (same records)
+SNR, the eight records together (dB)           75.40          73.70 (same records)
+model over 256 phases (dB)                                    74.20 (68.49 to 81.75 a record)
+scatter of an eight-record figure (sigma)                     0.85 dB
+model eight-record sets below 75.40 dB                        90.1 %
+=============================================  =============  ===========================
+
+On the same eight records the model is 1.70 dB under the transistors, and 1.20 dB
+under them against its own expectation over 256 phases: past the 1 dB aimed at,
+the other way from the single record above, and listed in ``signoff/pending``
+(``long_record_agreement``). An eight-record figure scatters by 0.85 dB on the model,
+so the difference of two of them scatters by about 1.2 dB, and the transistors'
+figure lies at the 90th percentile of the model's eight-record figures. Holding the
+difference to 1 dB at two sigma needs about 48 records on each side, or about 24
+transistor records against the model's expectation, at about 2.4 hours of ngspice
+CPU a record. The 65536-cycle comparison of the fitted loop above does not have this
+scatter.
+
+Two transistor records (270 and 315 degrees) and one model record (135 degrees)
+have a flat floor at -48 dBc in the plain spectrum, which is what one decision in
+the record's first cycles that is 2 off the steady loop leaks into every bin
+(``tests/test_longrecords.py``); for the 270-degree record the floor falls to
+-72.6 dBc with the decision at cycle 1 reversed. The Hann window of the SNR takes
+such a decision out, but the plain-spectrum image of those records is their floor,
+so the combined image (-54.2 dBc on both) is not resolved; on the other records the
+transistors' image lies at -85 to -95 dBc and the model's at -94 to -104 dBc, 11 to
+23 dB under their floors. The transistors' image, about 10 dB above the model's on
+the same records, comes from the banks' difference in resonator 1's y(n-2) factor
+and its leftover v(n-2) bank part, which the model does not carry (``state_r1_bank``).
 
 Mismatch spread at tt
 ~~~~~~~~~~~~~~~~~~~~~
@@ -397,10 +437,19 @@ Planted faults
 ``boost_plate_grounded`` grounds the bottom plate of the input switch's boost
 capacitor in its on phase, so the switch's gate stops following the input. On the
 model at ss_cold without mismatch the branch deck gives -17.8 dBc of third harmonic
-and the model 13.5 dB of SNR. As a fault entry on the snr row it reruns the row's
-30 model runs one after another, which did not finish inside signoff's 60 minutes
-in the clean-clone CI run, so the entry is left out and listed in
-``signoff/pending`` (``snr_fault``).
+and the model 13.5 dB of SNR. Its fault entry on the snr row
+reruns the row's 30 model runs on one job; with the decks in two lanes a run takes
+about a minute of wall time (60 s a sample at tt on a patched copy,
+``signoff run signoff/umarel.toml --only =spec --items=snr -j 1``, where the patched
+model gave 23 to 25 dB at tt; that run was cut off by a restart of the machine before
+its last samples). In the clean-clone CI run of commit cdafb61 the entry took about
+39 minutes; 28 of its 30 runs gave 13.3 to 20.2 dB at ss_cold, 23.3 to 25.0 dB at tt
+and 43.5 to 45.8 dB at ff_hot, all under the 66 dB row, but two gave no value, and
+signoff does not count a row with a missing value as caught. At ss_cold sample 3
+the unboosted switch left resonator 1's impulse under the fit's 50 mV guard, and at
+ff_hot sample 10 the OTA deck's operating point failed, as in ``spread_sample_op``
+below. The entry stays and its miss is listed in ``signoff/pending``
+(``umarel:faults:boost_plate_grounded``).
 ``model_residual_sign`` reverses the sign of the OTA's settling residual in the
 model and is judged on ``state_r2`` (0.00074 against 0.00066 above).
 

@@ -175,3 +175,10 @@ def test_driven_ideal_model_follows_the_ideal_loop(tmp_path, taps):
 def test_driven_model_with_another_resonator_departs_from_the_loop(tmp_path, taps, change):
     states = agree.state_check(loop_record(taps), model.ideal_parameters() | change, tmp_path / "driven")
     assert max(states.values()) > 1e-4
+
+
+def test_start_phase_adds_to_the_input_phase(tmp_path):
+    folder, _, _ = ip_file(tmp_path, 3, 14)
+    _, _, plain = agree.transistor_window(folder, VDD)
+    _, _, shifted = agree.transistor_window(folder, VDD, start_phase=0.7)
+    assert shifted - plain == pytest.approx(0.7, abs=1e-12)

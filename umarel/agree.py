@@ -58,8 +58,11 @@ def ip_levels(folder, netlist):
     return [kit, path]
 
 
-def transistor_window(folder, vdd, cycles=transient.RECORD_CYCLES, frequency=TONE_FREQUENCY):
-    """Decisions of the window, the cycles from the release of rst to it, and the input phase there."""
+def transistor_window(folder, vdd, cycles=transient.RECORD_CYCLES, frequency=TONE_FREQUENCY, start_phase=0.0):
+    """Decisions of the window, the cycles from the release of rst to it, and the input phase there.
+
+    start_phase is the tone's phase at t = 0 in radians.
+    """
     waves = transient.read_waveforms(Path(folder) / "ip.txt")
     time = transient.vector(waves, "time")
     edges = transient.rising_edges(time, transient.vector(waves, "v(clk)"), vdd / 2)
@@ -84,7 +87,7 @@ def transistor_window(folder, vdd, cycles=transient.RECORD_CYCLES, frequency=TON
     if index >= falls.size or falls[index] - edges[release_edge] > 0.25 / FS:
         raise transient.WaveformError("p1e does not fall within a quarter cycle after the edge that releases rst")
     frozen = falls[index]
-    phase = 2 * math.pi * frequency * frozen
+    phase = 2 * math.pi * frequency * frozen + start_phase
     return bits, settle, phase
 
 
@@ -136,6 +139,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=transient.RECORD_CYCLES, help="cycles of the window")
     parser.add_argument("--tone-bin", type=int, default=TONE_BIN, help="tone bin of a record of --tone-points")
     parser.add_argument("--tone-points", type=int, default=POINTS)
+    parser.add_argument("--tone-phase", type=float, default=0.0, help="the tone's phase at t = 0, degrees")
     parser.add_argument("--record", help="folder of an earlier run's ip.txt, whose record is taken in place of a new simulation")
     args = model_bench.parse_command(parser, argv)
     folder = Path(args.folder)
@@ -147,9 +151,10 @@ def main(argv=None):
             run = Path(args.record)
         else:
             levels = ip_levels(folder, args.netlist)
-            stimulus = {"ncycles": args.cycles, "tonebin": args.tone_bin, "tonepoints": args.tone_points}
+            stimulus = {"ncycles": args.cycles, "tonebin": args.tone_bin, "tonepoints": args.tone_points,
+                        "tonephase": args.tone_phase}
             _, run = model_bench.simulate("ip", folder, args.header, args.netlist, levels=levels, parameters=stimulus)
-        bits, settle, phase = transistor_window(run, args.vdd, args.cycles, frequency)
+        bits, settle, phase = transistor_window(run, args.vdd, args.cycles, frequency, math.radians(args.tone_phase))
         transistors = tonefit.fit(bits, frequency, FS)
         record = statefit.loop_record(transient.read_waveforms(run / "ip.txt"), args.vdd, args.cycles)
         loop_fit = statefit.report(record)

@@ -8,6 +8,7 @@ printed as name = value lines.
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -62,6 +63,10 @@ SWING_GAIN_DB = 40.0
 SWING_LEVELS = {"ota_gain_055_db": 0.55, "ota_gain_085_db": 0.85}
 
 NOTCH_AMPLITUDE = 1e-3
+
+# block decks run side by side: resonator 2's deck (about 53 s of CPU at tt) beside the
+# others together (about 61 s), so that a sample takes about a minute of wall time
+LANES = 2
 
 
 class BlockError(RuntimeError):
@@ -240,20 +245,41 @@ def noise_terms(folder, header, netlist, temperature, caps):
 
 
 def block_parameters(folder, header, netlist, vdd, vref, temperature):
-    """Every block run of the model, and the parameters derived from them."""
-    # resonator 1 is drawn, so its capacitors and summing-node load come from the extraction
-    capacitors, _ = simulate("capacitors", folder, header, netlist)
-    caps = capacitor_figures(capacitors)
-    caps.update(arraycaps.measure(folder, header, netlist))
-    noise_budget = noise_terms(folder, header, netlist, temperature, caps)
-    ota, _ = simulate("ota", folder, header, netlist)
-    comparator, _ = simulate("comparator", folder, header, netlist)
-    _, run = simulate("branch", folder, header, netlist)
-    branch = branch_figures(run, vdd)
-    _, run = simulate("resonator", folder, header, netlist)
-    resonator = resonator_figures(run, vdd)
-    _, run = simulate("resonator2", folder, header, netlist)
-    resonator2 = resonator2_figures(run, vdd)
+    """Every block run of the model, and the parameters derived from them.
+
+    The block decks are independent, each in its own folder with one ngspice thread, and
+    run in LANES lanes: resonator 2's deck, the longest, in one, the others in turn in the
+    other. Their figures do not depend on the order.
+    """
+
+    def capacitors_and_noise():
+        # resonator 1 is drawn, so its capacitors and summing-node load come from the extraction
+        capacitors, _ = simulate("capacitors", folder, header, netlist)
+        caps = capacitor_figures(capacitors)
+        caps.update(arraycaps.measure(folder, header, netlist))
+        return caps, noise_terms(folder, header, netlist, temperature, caps)
+
+    def figures(block):
+        return simulate(block, folder, header, netlist)[0]
+
+    def waveform(block, reader):
+        return reader(simulate(block, folder, header, netlist)[1], vdd)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=LANES) as lanes:
+        # submitted longest first, so that resonator 2's deck has a lane to itself
+        runs = {
+            "resonator2": lanes.submit(waveform, "resonator2", resonator2_figures),
+            "resonator": lanes.submit(waveform, "resonator", resonator_figures),
+            "branch": lanes.submit(waveform, "branch", branch_figures),
+            "ota": lanes.submit(figures, "ota"),
+            "comparator": lanes.submit(figures, "comparator"),
+            "capacitors": lanes.submit(capacitors_and_noise),
+        }
+        # the first failure in the order of the decks is raised, after all have ended
+        results = {name: run.result() for name, run in runs.items()}
+    caps, noise_budget = results["capacitors"]
+    ota, comparator, branch = results["ota"], results["comparator"], results["branch"]
+    resonator, resonator2 = results["resonator"], results["resonator2"]
     values, derived = parameters_from(caps, noise_budget, ota, resonator, resonator2, branch, comparator, vref)
     blocks = {**ota, **comparator, **{f"res_{k}": v for k, v in resonator.items()},
               **{f"res2_{k}": v for k, v in resonator2.items()}, **branch}

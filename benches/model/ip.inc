@@ -1,8 +1,8 @@
 * Whole IP converting the -6 dBFS tone, for the agreement of the model with the transistors
 * The same stimulus, start-up and window as the mod bench; rst, the decisions and both
 * resonators' states are kept, so that the model can be started on the same cycle with the
-* same input phase and driven by the run's own decisions. The command sets ncycles and the
-* tone's bin tonebin of a record of tonepoints.
+* same input phase and driven by the run's own decisions. The command sets ncycles, the
+* tone's bin tonebin of a record of tonepoints, and its phase tonephase at t = 0 in degrees.
 
 .param fs=1.82e6 T={1/fs} tclk0=20n tpdin=50n
 .param ftone={tonebin/tonepoints*fs} amp={0.25*vref}

@@ -111,8 +111,10 @@ parameters, then its 65536-point SNR and notch, with every parameter printed.
 `make wake` runs the sequencer's self-checking bench, its reset test and the stock
 OpenROAD flow. `make sweep`, `make spread` and `make plots` run the model's SNR
 against input level, its 100-seed spread at typical and the datasheet's curves, and
-`make long` runs the whole IP for 2048 cycles at typical beside the model on the
-same record (about two hours of CPU); their results are recorded in `doc/model.rst`.
+`make long PHASE=P` runs the whole IP for 2048 cycles at typical, with the tone
+starting at phase P degrees, beside the model on the same record (about two and a half hours of
+CPU), and `make long-summary` combines the records made; their results are recorded
+in `doc/model.rst`.
 
 `make signoff` runs the whole sign-off; `.ci/run` is what CI runs. `make core` draws
 resonator 1's leaves and checks them (`signoff/resonator1.toml`), `make extract`
