@@ -360,11 +360,14 @@ so, and their figures stand in ``signoff/pending``.
        and is the snr row's fault entry. Its first entry did not finish inside
        signoff's 60 minutes in CI; the model bench now runs its block decks in
        two lanes (about a minute a sample), and the entry is back in
-       ``signoff/umarel.toml``. In the clean-clone CI run of commit cdafb61 it
-       ran in about 39 minutes and 28 of 30 runs gave 13.3 to 45.8 dB, but two
-       gave no value (a resonator impulse under the fit's guard at ss_cold, the
-       OTA deck's operating point at ff_hot), so it is not counted as caught and
-       is listed (``umarel:faults:boost_plate_grounded``).
+       ``signoff/umarel.toml``. In the clean-clone CI run of commit cdafb61
+       (a commit not kept, whose benches, cells and model are those of
+       commit 54c8261) it ran in about 39 minutes and 28 of 30 runs gave
+       13.3 to 45.8 dB, but two gave no value: resonator 2's impulse under
+       the fit's 50 mV guard at ss_cold sample 3, and the OTA deck's
+       operating point at ff_hot sample 10. Both are repaired
+       (``doc/failures/fault-entry-missing-values.rst``); on a patched copy
+       those runs give 15.44 and 45.28 dB.
    * - D28
      - low
      - as_printed on the wake bench's cm_error_mv claimed well under 1 mV, and

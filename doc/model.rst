@@ -442,14 +442,17 @@ reruns the row's 30 model runs on one job; with the decks in two lanes a run tak
 about a minute of wall time (60 s a sample at tt on a patched copy,
 ``signoff run signoff/umarel.toml --only =spec --items=snr -j 1``, where the patched
 model gave 23 to 25 dB at tt; that run was cut off by a restart of the machine before
-its last samples). In the clean-clone CI run of commit cdafb61 the entry took about
+its last samples). In the clean-clone CI run of commit cdafb61 (a commit not kept, whose benches, cells and model are those of commit 54c8261) the entry took about
 39 minutes; 28 of its 30 runs gave 13.3 to 20.2 dB at ss_cold, 23.3 to 25.0 dB at tt
 and 43.5 to 45.8 dB at ff_hot, all under the 66 dB row, but two gave no value, and
-signoff does not count a row with a missing value as caught. At ss_cold sample 3
-the unboosted switch left resonator 1's impulse under the fit's 50 mV guard, and at
-ff_hot sample 10 the OTA deck's operating point failed, as in ``spread_sample_op``
-below. The entry stays and its miss is listed in ``signoff/pending``
-(``umarel:faults:boost_plate_grounded``).
+signoff does not count a row with a missing value as caught: at ss_cold sample 3
+the unboosted switches left resonator 2's impulse at 49.4 mV, under the fit's
+50 mV guard, and at ff_hot sample 10 the OTA deck's first operating point failed.
+Both are repaired (``doc/failures/fault-entry-missing-values.rst``): the impulse
+guard is 10 mV and the OTA deck starts its operating point with gmin stepping. On
+the patched copy those two runs now give 15.44 dB and 45.28 dB
+(``signoff sim signoff/umarel.toml model --corner ss_cold --samples 3`` and
+``--corner ff_hot --samples 10``).
 ``model_residual_sign`` reverses the sign of the OTA's settling residual in the
 model and is judged on ``state_r2`` (0.00074 against 0.00066 above).
 

@@ -154,6 +154,29 @@ def test_impulse_fit_separates_offset_drive():
     assert driven["notch_shift_hz"] == pytest.approx(-alpha * FS / (4 * np.pi), rel=0.01)
 
 
+def scaled(waves, factor):
+    """The same ring with its differential state scaled by factor."""
+    scaled_waves = dict(waves)
+    for name in ("v(outp)", "v(outn)"):
+        scaled_waves[name] = VDD / 2 + (waves[name] - VDD / 2) * factor
+    return scaled_waves
+
+
+def test_weak_impulse_still_fits():
+    """A 40 mV ring, as a resonator with an unboosted input switch leaves, gives its poles."""
+    alpha, beta = 0.0014, -0.998
+    weak = transient.impulse_figures(scaled(ringing(alpha, beta, 0.0), 0.04 / 0.3), VDD, 2.5 / FS)
+    assert weak["alpha"] == pytest.approx(alpha, abs=1e-6)
+    assert weak["beta"] == pytest.approx(beta, abs=1e-6)
+
+
+def test_impulse_without_state_fails():
+    """A ring under the floor is what an open impulse path leaves, and gives no fit."""
+    waves = scaled(ringing(0.0014, -0.998, 0.0), 0.005 / 0.3)
+    with pytest.raises(WaveformError, match="no state"):
+        transient.impulse_figures(waves, VDD, 2.5 / FS)
+
+
 def ringing_behind_resonator_1(alpha, beta, drive, ring=1e-3, cycles=48):
     """Resonator 2 after an impulse, fed c y1(n-1) by resonator 1 ringing at fs/4 as after its reset."""
     c = transient.realised_design_taps()["r2_c"]

@@ -195,6 +195,9 @@ def realised_design_taps():
     }
 
 
+IMPULSE_FLOOR_V = 0.010
+
+
 def impulse_figures(waves, vdd, after, minimum_states=16, output="out", feed=None, bank=None):
     """The y(n-1) and y(n-2) coefficients of a free resonator, fitted to its states after an impulse.
 
@@ -212,8 +215,12 @@ def impulse_figures(waves, vdd, after, minimum_states=16, output="out", feed=Non
     if index.size < minimum_states:
         raise WaveformError(f"only {index.size} states after the impulse, {minimum_states} needed")
     state = sample(time, differential(waves, output), edges[index] - SAMPLE_BEFORE_EDGE)
-    if np.abs(state).max() < 0.05:
-        raise WaveformError("the impulse left no state in the resonator")
+    # A resonator whose impulse path is open keeps only the millivolts that resonator 1's
+    # ring and the OTA's offset leave (2.4 mV rms fed into resonator 2 at ss_cold with the
+    # input switches' boost plates grounded, whose weaker impulse still rang at 49 mV and
+    # fitted to 1.4% of its rms). Ten millivolts stands above that.
+    if np.abs(state).max() < IMPULSE_FLOOR_V:
+        raise WaveformError(f"the impulse left no state in the resonator ({np.abs(state).max() * 1e3:.2f} mV)")
     target = state[2:]
 
     # Resonator 1 keeps ringing at about 1 mV after its reset and drives resonator 2

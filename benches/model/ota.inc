@@ -1,6 +1,11 @@
 * OTA with its resonator load: DC gain and transfer-phase loop crossover
 
 .param vcmi=0.45
+* Straight to gmin stepping: under some mismatch samples the plain Newton start of the
+* first operating point runs to nan and leaves gmin and source stepping no way back
+* (ff_hot sample 10 with the boost capacitor's plate grounded); the same deck's AC
+* operating point, which starts with gmin stepping, converged.
+.option noopiter
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 vcmi vcmi 0 {vcmi}
