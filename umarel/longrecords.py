@@ -96,6 +96,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folders", nargs="+", help="build/long-P folders of make long")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--set-records", type=int, default=None,
+                        help="records in a set for the scatter (default: as many as the folders)")
     args = parser.parse_args(argv)
 
     frequency = TONE_BIN * FS / CYCLES
@@ -131,9 +133,13 @@ def main(argv=None):
         expectation.append(powers(bits[:CYCLES]))
     e_snr, _, _ = combined(expectation)
     single = [combined([row])[0] for row in expectation]
+    set_records = args.set_records or len(transistors)
+    if not 0 < set_records <= EXPECTATION_RECORDS:
+        print(f"error: --set-records must lie in 1 to {EXPECTATION_RECORDS}", file=sys.stderr)
+        return 1
     rng = np.random.default_rng(SET_SEED)
     expectation = np.array(expectation)
-    sets = np.array([combined(expectation[rng.choice(len(expectation), len(transistors), replace=False)])[0]
+    sets = np.array([combined(expectation[rng.choice(len(expectation), set_records, replace=False)])[0]
                      for _ in range(SETS)])
 
     print(f"records = {len(transistors)}")
@@ -148,7 +154,7 @@ def main(argv=None):
     print(f"model_expectation_delta_db = {e_snr - t_snr:.3f}")
     print(f"model_record_snr_min_db = {min(single):.2f}")
     print(f"model_record_snr_max_db = {max(single):.2f}")
-    print(f"model_set_records = {len(transistors)}")
+    print(f"model_set_records = {set_records}")
     print(f"model_set_sigma_db = {sets.std():.3f}")
     print(f"model_sets_below_transistors = {np.mean(sets < t_snr):.3f}")
     return 0
