@@ -30,7 +30,7 @@ be some percent high.
      - 1012 s (880 s before)
    * - long record at tt (the whole IP for 2062 cycles, then as agree)
      - ``make long``
-     - about 2 hours of ngspice CPU for each of the first two records (2 h 3 min of wall time for the second, on a machine running other benches); for the eight records at tone phases 0 to 315 degrees, run side by side on the 8-core machine with the clean-clone CI sharing it for their last hour, the last readings before each ngspice ended were 2 h 24 min to 2 h 25 min of CPU, in about 3 h 5 min to 3 h 20 min of wall time, four of them paused for 10 minutes and the other four for 25 minutes while CI ran; all read from the process list and not timed with ``/usr/bin/time``
+     - about 2 hours of ngspice CPU for each of the first two records (2 h 3 min of wall time for the second, on a machine running other benches); for the eight records at tone phases 0 to 315 degrees, run side by side on the 8-core machine with the clean-clone CI sharing it for their last hour, the last readings before each ngspice ended were 2 h 24 min to 2 h 25 min of CPU, in about 3 h 5 min to 3 h 20 min of wall time, four of them paused for 10 minutes and the other four for 25 minutes while CI ran; all read from the process list and not timed with ``/usr/bin/time``; a second set of eight at 22.5 to 337.5 degrees, side by side with a clean-clone CI run for their last 2 hours, read 3 h 30 min of CPU each after 4 h 27 min of wall time and ended within the next 40 minutes (process list)
    * - make long-summary on eight records (256 noiseless model records for the expectation)
      - ``make long-summary``
      - 31 s of user CPU

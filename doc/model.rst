@@ -395,6 +395,27 @@ transistor records against the model's expectation, at about 2.4 hours of ngspic
 CPU a record. The 65536-cycle comparison of the fitted loop above does not have this
 scatter.
 
+A second set of eight records at 22.5 to 337.5 degrees in steps of 45 (``make long
+PHASE=P`` for each on commit a700b63, then ``python3 -m umarel.longrecords
+build/long-*.5/``) gives:
+
+=============================================  =============  ===========================
+figure (second set, eight records)             transistors    model
+=============================================  =============  ===========================
+single records (dB)                            72.31 to 77.72 72.35 to 78.55 (same records)
+SNR, the eight records together (dB)           74.68          74.99 (same records)
+model over 256 phases (dB)                                    74.20
+scatter of an eight-record figure (sigma)                     0.85 dB
+model eight-record sets below 74.68 dB                        67.8 %
+=============================================  =============  ===========================
+
+On these eight records the model is 0.31 dB above the transistors, and its own
+expectation 0.48 dB under them: inside the 1 dB aimed at. The sixteen records
+together, taken at equal tone power from the two sets' figures, give 75.02 dB on
+the transistors against 74.30 dB for the model on the same records, 0.72 dB apart.
+Records 157.5 (transistors) and 202.5 and 22.5 (model) carry the flat -48 dBc plain
+floor of one early decision.
+
 Two transistor records (270 and 315 degrees) and one model record (135 degrees)
 have a flat floor at -48 dBc in the plain spectrum, which is what one decision in
 the record's first cycles that is 2 off the steady loop leaks into every bin
