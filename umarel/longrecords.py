@@ -8,7 +8,7 @@ band, so its in-band noise scatters by about 1.5 dB from record to record; the r
 are therefore combined by summing tone and noise powers over them. The model's own
 expectation over the same parameters comes from EXPECTATION_RECORDS further noiseless
 records at evenly spaced input phases, and the scatter of a combined figure of as many
-records as the transistors' from SETS sets drawn from them.
+records as the transistors' (or --set-records) from SETS sets drawn from them.
 """
 
 import argparse
@@ -27,8 +27,8 @@ TONE_BIN = 513
 # a coherent tone fills three bins of the Hann spectrum, as in the long record itself
 HALFWIDTH = 1
 EXPECTATION_RECORDS = 256
-# sets of as many records as the transistors', drawn from the expectation's records with a
-# fixed seed, give the scatter of a combined figure of that many records
+# sets of as many records as the transistors' (or --set-records), drawn from the expectation's
+# records with a fixed seed, give the scatter of a combined figure of that many records
 SETS = 4000
 SET_SEED = 1
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
