@@ -56,7 +56,8 @@ Pins
    * - pd_in
      - input
      - power-down request, high = down; asserts at once, releases through a
-       two-flop synchroniser
+       two-flop synchroniser. Must be high at power-up, since it is the
+       sequencer's only reset.
    * - valid
      - output
      - high 13 clock edges after the first edge that sees pd_in low
@@ -360,3 +361,6 @@ clock edge sees pd_in low, the sequencer (``doc/sequencer.rst``) releases pd two
 edges later, holds rst four more cycles while the CMFB capacitors are preset and
 the outputs are held at VCM, and raises valid after seven settle cycles, 13 edges
 after the first. The bitstream is valid from then on.
+pd_in must be high while the supply comes up, or be pulsed high once before
+use, because it is the sequencer's only reset. With pd_in low from power-up,
+valid can rise although the integrators were never reset.

@@ -426,3 +426,9 @@ so, and their figures stand in ``signoff/pending``.
        top plates of the banks and C2 taps. Rerouted, they couple 0.003 to 0.062
        fF; resonator 1's v(n-2) term fell from +4.1e-4 (bank part +1.4e-4) to
        +4e-5 (+6e-5), and its fitted loop from 70.8 to 74.8 dB. The 2048-cycle record of the first drawing gave 71.04 dB and an image at -72.6 dBc on the transistors (``doc/model.rst``); the repaired design's record gives 74.47 dB and -85.1 dBc against the model's 76.36 dB and -100.4 dBc on the same record (1.89 dB apart), while over 65536 cycles the transistors' fitted loop and the noiseless model give 75.19 and 75.58 dB. Eight records at tone phases 0 to 315 degrees (``make long PHASE=P``, ``make long-summary``) give 75.40 dB on the transistors against the model's 73.70 dB on the same records and 74.20 dB over 256 phases: 1.70 and 1.20 dB apart, past the 1 dB aimed at and listed (``long_record_agreement``); an eight-record figure scatters by 0.85 dB on the model, so 1 dB at two sigma needs about 24 transistor records against the model's expectation. A second set of eight at 22.5 to 337.5 degrees gives 74.68 dB on the transistors against 74.99 dB for the model on the same records (0.31 dB) and 74.20 dB over 256 phases (0.48 dB); the sixteen records together, at equal tone power, 75.02 against 74.30 dB (0.72 dB). Met; the row is removed from ``signoff/pending``.
+   * - D33
+     - low
+     - With pd_in low from power-up the sequencer's flops start at any level,
+       so valid can rise over a core never reset.
+     - pd_in high at power-up, or pulsed once before use.
+     - Stated in the datasheet and sequencer description.

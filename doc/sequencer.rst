@@ -8,6 +8,9 @@ two-flop synchroniser. Counting from the first rising ``clk`` edge that sees
 ``pd_in`` low as edge 0, ``pd`` falls on edge 2, ``rst`` stays high four more
 cycles with the CMFB capacitors preset and falls on edge 6, and ``valid`` rises
 after seven settle cycles on edge 13, which is 7.14 us at fs = 1.82 MHz.
+``pd_in`` is the sequencer's only reset and its flops start at any level, so
+``pd_in`` must be high while the supply comes up, or be pulsed high once before
+use; otherwise ``valid`` can rise over a core that was never reset.
 
 .. list-table::
    :header-rows: 1
